@@ -119,18 +119,18 @@ C {lab_pin.sym} 3060 0 0 1 {name=l45 lab=wwlen}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 200 0 0 {name=xpreb VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2960 200 0 0 {name=l46 lab=pre}
 C {lab_pin.sym} 3040 200 0 1 {name=l47 lab=pre_b}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 400 0 0 {name=xrel VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 400 0 0 {name=xrel VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 380 0 0 {name=l48 lab=pre_b}
 C {lab_pin.sym} 2940 420 0 0 {name=l49 lab=release}
-C {lab_pin.sym} 3060 400 0 1 {name=l50 lab=rel}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 600 0 0 {name=xrelw VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 3060 400 0 1 {name=l50 lab=rel_gate}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 600 0 0 {name=xrelw VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 580 0 0 {name=l51 lab=wl}
 C {lab_pin.sym} 2940 620 0 0 {name=l52 lab=release}
-C {lab_pin.sym} 3060 600 0 1 {name=l53 lab=relw}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 800 0 0 {name=xwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 3060 600 0 1 {name=l53 lab=relw_gate}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 800 0 0 {name=xwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 780 0 0 {name=l54 lab=wl}
 C {lab_pin.sym} 2940 820 0 0 {name=l55 lab=line}
-C {lab_pin.sym} 3060 800 0 1 {name=l56 lab=wlen}
+C {lab_pin.sym} 3060 800 0 1 {name=l56 lab=wlen_gate}
 C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 1000 0 0 {name=xrwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 980 0 0 {name=l57 lab=rwl}
 C {lab_pin.sym} 2940 1020 0 0 {name=l58 lab=line}
@@ -138,10 +138,10 @@ C {lab_pin.sym} 3060 1000 0 1 {name=l59 lab=rwlen}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 1200 0 0 {name=xrgndb VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2960 1200 0 0 {name=l60 lab=rgnd}
 C {lab_pin.sym} 3040 1200 0 1 {name=l61 lab=rgnd_b}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 1400 0 0 {name=xrgnden VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 1400 0 0 {name=xrgnden VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 1380 0 0 {name=l62 lab=rgnd_b}
 C {lab_pin.sym} 2940 1420 0 0 {name=l63 lab=line_late}
-C {lab_pin.sym} 3060 1400 0 1 {name=l64 lab=rgnden}
+C {lab_pin.sym} 3060 1400 0 1 {name=l64 lab=rgnden_gate}
 C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 1600 0 0 {name=xsaen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 1580 0 0 {name=l65 lab=sae}
 C {lab_pin.sym} 2940 1620 0 0 {name=l66 lab=sense}
@@ -251,3 +251,19 @@ C {lab_pin.sym} 6040 1200 0 1 {name=l136 lab=stop3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 6000 1400 0 0 {name=xstop4 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 5960 1400 0 0 {name=l137 lab=stop3}
 C {lab_pin.sym} 6040 1400 0 1 {name=l138 lab=stop_n}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 3500 400 0 0 {name=xrelbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {48 um of precharge gates} 3600 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 400 0 0 {name=l150 lab=rel_gate}
+C {lab_pin.sym} 3540 400 0 1 {name=l151 lab=rel}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 3500 600 0 0 {name=xrelwbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {48 um of precharge gates} 3600 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 600 0 0 {name=l152 lab=relw_gate}
+C {lab_pin.sym} 3540 600 0 1 {name=l153 lab=relw}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 3500 800 0 0 {name=xwlenbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {write-driver strobes and 16 row gates} 3600 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 800 0 0 {name=l154 lab=wlen_gate}
+C {lab_pin.sym} 3540 800 0 1 {name=l155 lab=wlen}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 3500 1400 0 0 {name=xrgndenbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {112 um of RGND sink gates} 3600 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 1400 0 0 {name=l156 lab=rgnden_gate}
+C {lab_pin.sym} 3540 1400 0 1 {name=l157 lab=rgnden}

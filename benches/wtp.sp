@@ -1,0 +1,150 @@
+* honbit write trip point: one row of 16 cells with its real drivers, word 0 written under a swept WL
+
+* the row driver runs from vwl, so WL rises only to the level under test while
+* the access timer sets the write pulse of the corner
+.param vwl_level={vdd}
+.param tclk=2n
+.param tcheck={vdd > 1.0 ? 12n : 40n}
+.csparam tcheck_value={tcheck}
+.csparam supply_value={vdd}
+
+* supplies
+vvdd vdd 0 {vdd}
+vvwl vwl 0 {vwl_level}
+
+* one write access: the register levels settle, then one clock edge
+vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd})
+rclk clk_src clk 200
+vlevel level_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rlevel1 level_src wl_level 500
+rlevel2 level_src wwl_level 500
+rlevel3 level_src row_sel 500
+rlevel4 level_src word_sel0 500
+vidle idle_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+rpre idle_src pre_level 500
+rrgnd rgnd_src rgnd_level 500
+vrgnd rgnd_src 0 {vdd}
+rrwl vss_src rwl_level 500
+rsae vss_src sae_level 500
+rsel1 vss_src word_sel1 500
+rsel2 vss_src word_sel2 500
+rsel3 vss_src word_sel3 500
+rdone vss_src done 500
+vvss vss_src 0 0
+
+* write data 0101: bits 0 and 2 written to 1, bits 1 and 3 to 0
+rdata0 level_src wdata0 500
+rdata1 vss_src wdata1 500
+rdata2 level_src wdata2 500
+rdata3 vss_src wdata3 500
+
+xtimer clk wl_level wwl_level rwl_level rgnd_level pre_level sae_level done done done done
++ wlen rwlen rgnden wwlen rel relw saen vdd 0 honbit_timer
+xrow row_sel wlen rwlen wl rwl vwl 0 honbit_rowdrv
+
+* the row, word w in columns w, w+4, w+8, w+12
+xc0 bl0 blb0 wl wwl0 rwl rgnd0 q0 qb0 vdd 0 honbit_cell12t
+xc1 bl1 blb1 wl wwl1 rwl rgnd1 q1 qb1 vdd 0 honbit_cell12t
+xc2 bl2 blb2 wl wwl2 rwl rgnd2 q2 qb2 vdd 0 honbit_cell12t
+xc3 bl3 blb3 wl wwl3 rwl rgnd3 q3 qb3 vdd 0 honbit_cell12t
+xc4 bl4 blb4 wl wwl4 rwl rgnd4 q4 qb4 vdd 0 honbit_cell12t
+xc5 bl5 blb5 wl wwl5 rwl rgnd5 q5 qb5 vdd 0 honbit_cell12t
+xc6 bl6 blb6 wl wwl6 rwl rgnd6 q6 qb6 vdd 0 honbit_cell12t
+xc7 bl7 blb7 wl wwl7 rwl rgnd7 q7 qb7 vdd 0 honbit_cell12t
+xc8 bl8 blb8 wl wwl8 rwl rgnd8 q8 qb8 vdd 0 honbit_cell12t
+xc9 bl9 blb9 wl wwl9 rwl rgnd9 q9 qb9 vdd 0 honbit_cell12t
+xc10 bl10 blb10 wl wwl10 rwl rgnd10 q10 qb10 vdd 0 honbit_cell12t
+xc11 bl11 blb11 wl wwl11 rwl rgnd11 q11 qb11 vdd 0 honbit_cell12t
+xc12 bl12 blb12 wl wwl12 rwl rgnd12 q12 qb12 vdd 0 honbit_cell12t
+xc13 bl13 blb13 wl wwl13 rwl rgnd13 q13 qb13 vdd 0 honbit_cell12t
+xc14 bl14 blb14 wl wwl14 rwl rgnd14 q14 qb14 vdd 0 honbit_cell12t
+xc15 bl15 blb15 wl wwl15 rwl rgnd15 q15 qb15 vdd 0 honbit_cell12t
+
+* column periphery
+xcolumns
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rgnd0 rgnd1 rgnd2 rgnd3 rgnd4 rgnd5 rgnd6 rgnd7 rgnd8 rgnd9 rgnd10 rgnd11 rgnd12 rgnd13 rgnd14 rgnd15
++ word_sel0 word_sel1 word_sel2 word_sel3 wdata0 wdata1 wdata2 wdata3
++ wwlen rgnden wlen rel relw vdd 0 honbit_columns
+
+* the other 15 rows of each column, as bitline load
+xload0 bl0 0 cparasitic c=22f
+xload1 bl1 0 cparasitic c=22f
+xload2 bl2 0 cparasitic c=22f
+xload3 bl3 0 cparasitic c=22f
+xload4 bl4 0 cparasitic c=22f
+xload5 bl5 0 cparasitic c=22f
+xload6 bl6 0 cparasitic c=22f
+xload7 bl7 0 cparasitic c=22f
+xload8 bl8 0 cparasitic c=22f
+xload9 bl9 0 cparasitic c=22f
+xload10 bl10 0 cparasitic c=22f
+xload11 bl11 0 cparasitic c=22f
+xload12 bl12 0 cparasitic c=22f
+xload13 bl13 0 cparasitic c=22f
+xload14 bl14 0 cparasitic c=22f
+xload15 bl15 0 cparasitic c=22f
+xloadb0 blb0 0 cparasitic c=15f
+xloadb1 blb1 0 cparasitic c=15f
+xloadb2 blb2 0 cparasitic c=15f
+xloadb3 blb3 0 cparasitic c=15f
+xloadb4 blb4 0 cparasitic c=15f
+xloadb5 blb5 0 cparasitic c=15f
+xloadb6 blb6 0 cparasitic c=15f
+xloadb7 blb7 0 cparasitic c=15f
+xloadb8 blb8 0 cparasitic c=15f
+xloadb9 blb9 0 cparasitic c=15f
+xloadb10 blb10 0 cparasitic c=15f
+xloadb11 blb11 0 cparasitic c=15f
+xloadb12 blb12 0 cparasitic c=15f
+xloadb13 blb13 0 cparasitic c=15f
+xloadb14 blb14 0 cparasitic c=15f
+xloadb15 blb15 0 cparasitic c=15f
+
+* written cells start with the opposite data, their neighbours with a checkerboard
+.ic v(q0)=0 v(qb0)={vdd} v(q4)={vdd} v(qb4)=0 v(q8)=0 v(qb8)={vdd} v(q12)={vdd} v(qb12)=0
+.ic v(q1)={vdd} v(qb1)=0 v(q2)=0 v(qb2)={vdd} v(q3)={vdd} v(qb3)=0
+.ic v(q5)=0 v(qb5)={vdd} v(q6)={vdd} v(qb6)=0 v(q7)=0 v(qb7)={vdd}
+.ic v(q9)={vdd} v(qb9)=0 v(q10)=0 v(qb10)={vdd} v(q11)={vdd} v(qb11)=0
+.ic v(q13)=0 v(qb13)={vdd} v(q14)={vdd} v(qb14)=0 v(q15)=0 v(qb15)={vdd}
+
+.include spice/honbit_columns.sp
+
+* bisection of the WL level: each step is a fresh write of a fresh cell, and a
+* flip counts only when every written cell holds its new data after the access
+.control
+set num_threads=1
+let low = 0
+let high = supply_value
+let step = 0
+while step < 7
+  if step = 0
+    let level = high
+  else
+    let level = (low + high) / 2
+  end
+  alterparam vwl_level = $&level
+  reset
+  tran 20p $&tcheck_value
+  meas tran q0 find v(q0) at=$&tcheck_value
+  meas tran q4 find v(q4) at=$&tcheck_value
+  meas tran q8 find v(q8) at=$&tcheck_value
+  meas tran q12 find v(q12) at=$&tcheck_value
+  let written = 0
+  if (q0 > supply_value / 2) & (q4 < supply_value / 2) & (q8 > supply_value / 2) & (q12 < supply_value / 2)
+    let written = 1
+  end
+  echo "wtp step $&step level $&level written $&written"
+  if step > 0
+    if written = 1
+      let high = level
+    else
+      let low = level
+    end
+  end
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan of HONBIT was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked through a concrete
+case, and the plan was changed where the finding held. The first twelve come
+from the first review, the last five from a second reading of the plan and the
+specification. Nothing in the second reading was simulated by its authors.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - With the access tied to the clock level, a clock held high after a read
+       leaves BL floating against 16 leaky read ports, and after a write leaves
+       BL or BLB at 0, which cuts M1 or M2 in every cell of the column.
+     - fatal
+     - Every access is self-timed from the rising edge of ``clk`` and ends by
+       itself. The timer's start pulse is one per edge, so a held clock starts
+       nothing more.
+     - ``clkhigh`` (row ``clock_held_high``, fs_hot and sf_cold at 85 C)
+   * - 2
+     - Write drivers enabled by the column select force BL to ``din`` in every
+       read, because WWL is high in a read.
+     - fatal
+     - The write driver pulls down only when ``word_sel`` and the write strobe
+       ``wlen`` are both high; ``wlen`` carries ``wl`` and the line phase.
+     - ``read`` holds ``din`` opposite to the data read
+   * - 3
+     - A PMOS read multiplexer cannot pass a read-0 level at 0.75 V.
+     - fatal
+     - The multiplexer is the sense amplifier's input stage: four input pairs,
+       each enabled by its word select in the tail.
+     - ``read`` prints ``swing_mv`` at the decision
+   * - 4
+     - Precharge and sense-amplifier reset one delay after ``sae`` leave the
+       StrongARM too little time at ss_cold.
+     - fatal
+     - The read ends on the sense amplifiers' completion; RWL falls before RGND
+       rises, and the precharge returns only after WWL has fallen.
+     - ``read`` prints ``sense_margin_ps`` (row ``sense_margin``)
+   * - 5
+     - In d_cosim the kit's zero-delay cells make ``pre``, ``sae`` and the
+       strobes change in one time step.
+     - serious
+     - The logic holds levels only; every phase comes from the transistor-level
+       access timer.
+     - ``access`` prints ``nonoverlap_ps`` (row ``phase_nonoverlap``)
+   * - 6
+     - The read budget and bench left out the sequencer.
+     - serious
+     - ``read`` runs the synthesised sequencer as transistors and measures from
+       the ``clk`` edge to ``dout``.
+     - ``read.read_ns`` at ss_cold (row ``read_access``)
+   * - 7
+     - Strobes can rise before the old row select falls, so WL of row 3
+       overlaps the data meant for row 4.
+     - serious
+     - Row and word selects are decoded before the registers, and the select
+       phase starts after five buffer delays, four of which track the flops'
+       clock-to-output time.
+     - ``access`` writes rows 3 and 4 of word 1 back to back and measures the
+       gap between their word lines
+   * - 8
+     - Reset released with ``en`` high writes row 0, word 0.
+     - serious
+     - Two-flop synchroniser and one more flop; requests are taken from the
+       fourth rising edge after ``rst_n`` rises.
+     - every pattern bench starts with ``en`` low through the first three
+       edges; the reset test of the sequencer is not built yet
+   * - 9
+     - Twelve whole-macro transients overrun the CI time.
+     - serious
+     - ``march`` runs the sequencer in Icarus; the 0.75 V corners use one clock
+       period and the 1.2 V and higher ones a shorter one.
+     - CPU time of each bench in the table below
+   * - 10
+     - Delay cells in the logic would be removed by the flow.
+     - serious
+     - The logic holds no delay cell.
+     - the OpenROAD flow is not built yet
+   * - 11
+     - After a write or read of 0, the M8/M10 nodes of the column load a
+       floating BL when WWL rises after the precharge is off.
+     - minor
+     - WWL rises with the precharge still on.
+     - ``read`` reads a 1 right after a 0 was written in the same column
+   * - 12
+     - The 10% half-select rule cannot be met by charge sharing.
+     - minor
+     - Budget of 15%; the M8/M10 diffusion carries its own AS, AD, PS and PD;
+       the worst history is run first.
+     - ``halfsel`` writes word 1 before the row write that half-selects it
+   * - 13
+     - A self-timed write can fail on a weak cell when only a static trip point
+       is sampled.
+     - serious
+     - ``wtp`` applies each WL level for the write pulse of the corner's own
+       timer and counts a flip only if it holds after the access ends.
+     - ``wtp`` with mismatch at every corner (row ``write_trip_point``)
+   * - 14
+     - The read margin leaves out cell-current mismatch and no bench samples a
+       read.
+     - serious
+     - Not built yet: a sampled read row with mismatch in read port, timer and
+       sense amplifier.
+     - listed in ``signoff/pending``
+   * - 15
+     - An inverter-chain bitline delay does not follow the NMOS-only bitline
+       discharge at sf_cold.
+     - serious
+     - The sense point comes from a replica of two read-port stacks on a MIM
+       load, so it follows the cell current.
+     - ``read.swing_mv`` at every corner; no limit is held on it yet
+   * - 16
+     - The transistor benches use the synthesised sequencer without the routed
+       clock tree and port buffers.
+     - serious
+     - Not built yet: the routed netlist of the sequencer does not exist.
+     - listed in ``signoff/pending``
+   * - 17
+     - The first request accepted after reset is not stated from the pin.
+     - minor
+     - Requests are ignored at the first three rising edges after ``rst_n``
+       rises and accepted from the fourth.
+     - every pattern bench issues its first request at the fourth edge; the
+       sequencer's own bench is not built yet
+
+The wide-line spacing and latch-up rules (LU.b, M1.e, M1.f, Mn.e, Mn.f) are in
+the kit's KLayout deck, which the sign-off's DRC runs whole. No layout exists
+yet, so nothing was checked against them.

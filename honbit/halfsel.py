@@ -1,0 +1,71 @@
+import os
+import re
+import sys
+
+from honbit.curves import MeasureError
+
+SUPPLY = re.compile(r"^halfsel supply ([-+0-9.eE]+)\s*$")
+
+
+def read_traces(path):
+    """Columns of an ngspice wrdata file: (time, value) per trace; returns the value traces."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    traces = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) % 2:
+                raise MeasureError(f"{path}:{number}: odd number of fields")
+            try:
+                values = [float(field) for field in fields[1::2]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if traces is None:
+                traces = [[] for _ in values]
+            if len(values) != len(traces):
+                raise MeasureError(f"{path}:{number}: {len(values)} traces, expected {len(traces)}")
+            for trace, value in zip(traces, values):
+                trace.append(value)
+    if not traces or len(traces[0]) < 2:
+        raise MeasureError(f"{path}: no data")
+    return traces
+
+
+def disturb_percent(traces, supply):
+    """Largest move of any trace away from its starting value, in percent of the supply."""
+    if supply <= 0:
+        raise MeasureError(f"supply of {supply} V")
+    worst = 0.0
+    for trace in traces:
+        start = trace[0]
+        worst = max(worst, max(abs(value - start) for value in trace))
+    return worst / supply * 100
+
+
+def read_supply(log):
+    if not os.path.isfile(log):
+        raise MeasureError(f"missing log {log}")
+    with open(log) as handle:
+        for line in handle:
+            match = SUPPLY.match(line.strip())
+            if match:
+                return float(match.group(1))
+    raise MeasureError(f"{log}: no supply line")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = read_supply(os.path.join(folder, "run.log"))
+    traces = read_traces(os.path.join(folder, "halfsel.txt"))
+    print(f"disturb_pct = {disturb_percent(traces, supply):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"halfsel: {error}", file=sys.stderr)
+        sys.exit(1)

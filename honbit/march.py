@@ -1,0 +1,158 @@
+import argparse
+import os
+import re
+import sys
+
+from honbit.curves import MeasureError
+
+MEASURE = re.compile(r"^\.meas\s+tran\s+(\w+)\s", re.IGNORECASE)
+RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+READ = re.compile(r"^rd(\d+)_b(\d)_e([01])$")
+CELL = re.compile(r"^q(\d+)_(\d+)_e([01])$")
+ENERGY = re.compile(r"^e([wr])(\d+)$")
+
+# a level inside this band of the supply is neither 0 nor 1
+LOW_BAND = 0.3
+HIGH_BAND = 0.7
+
+
+def deck_measures(deck):
+    if not os.path.isfile(deck):
+        raise MeasureError(f"missing deck {deck}")
+    names = []
+    with open(deck) as handle:
+        for line in handle:
+            match = MEASURE.match(line)
+            if match:
+                names.append(match.group(1).lower())
+    if not names:
+        raise MeasureError(f"{deck}: no measures")
+    return names
+
+
+def log_results(log):
+    if not os.path.isfile(log):
+        raise MeasureError(f"missing log {log}")
+    results = {}
+    with open(log) as handle:
+        for line in handle:
+            match = RESULT.match(line.strip())
+            if match:
+                results[match.group(1).lower()] = float(match.group(2))
+    return results
+
+
+def level(value, supply):
+    if value >= HIGH_BAND * supply:
+        return 1
+    if value <= LOW_BAND * supply:
+        return 0
+    return None
+
+
+def judge(names, results):
+    """Figures of a pattern bench, each from the measures of its own prefix.
+
+    Wrong read bits and wrong cells add up to errors; energy is averaged over reads and
+    over writes; the worst of the access times, swings, sense margins and separations is
+    kept; leakage currents of the supplies add up.
+    """
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise MeasureError(f"{len(missing)} measures missing, first {missing[0]}")
+    supply = results["supply"]
+    if supply <= 0:
+        raise MeasureError(f"supply of {supply} V")
+
+    read_errors = 0
+    cell_errors = 0
+    energy = {"w": [], "r": []}
+    separations = []
+    access_times = []
+    swings = []
+    margins = []
+    leakage = {}
+    for name in names:
+        value = results[name]
+        read = READ.match(name)
+        cell = CELL.match(name)
+        spent = ENERGY.match(name)
+        if read:
+            read_errors += level(value, supply) != int(read.group(3))
+        elif cell:
+            cell_errors += level(value, supply) != int(cell.group(3))
+        elif spent:
+            energy[spent.group(1)].append(-value * supply)
+        elif name.startswith("no_"):
+            separations.append(value)
+        elif name.startswith("access_"):
+            access_times.append(value)
+        elif name.startswith("swing_"):
+            swings.append(value)
+        elif name.startswith("margin_"):
+            margins.append(value)
+        elif name.startswith("leak_"):
+            leakage[name[len("leak_"):]] = -value
+
+    figures = {
+        "errors": read_errors + cell_errors,
+        "read_errors": read_errors,
+        "cell_errors": cell_errors,
+    }
+    if energy["r"]:
+        figures["read_energy_pj"] = sum(energy["r"]) / len(energy["r"]) * 1e12
+    if energy["w"]:
+        figures["write_energy_pj"] = sum(energy["w"]) / len(energy["w"]) * 1e12
+    if separations:
+        figures["nonoverlap_ps"] = min(separations) * 1e12
+    if access_times:
+        figures["read_ns"] = max(access_times) * 1e9
+    if swings:
+        figures["swing_mv"] = min(swings) * 1e3
+    if margins:
+        figures["sense_margin_ps"] = min(margins) * 1e12
+    if leakage:
+        for supply_name, current in sorted(leakage.items()):
+            figures[f"leak_{supply_name}_na"] = current * 1e9
+        figures["leak_na"] = sum(leakage.values()) * 1e9
+    return figures
+
+
+def report(names, results):
+    """What each read returned, bit 3 first, against what it should have."""
+    supply = results["supply"]
+    reads = {}
+    for name in names:
+        match = READ.match(name)
+        if match and name in results:
+            index, bit, expected = int(match.group(1)), int(match.group(2)), match.group(3)
+            got = level(results[name], supply)
+            reads.setdefault(index, {})[bit] = ("x" if got is None else str(got), expected)
+    for index in sorted(reads):
+        bits = reads[index]
+        got = "".join(bits[b][0] for b in sorted(bits, reverse=True))
+        want = "".join(bits[b][1] for b in sorted(bits, reverse=True))
+        print(f"access {index:2d}: read {got}, expected {want}{'' if got == want else '  WRONG'}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--report", metavar="LOG", help="print each read from this log")
+    parser.add_argument("deck")
+    arguments = parser.parse_args(argv)
+    names = deck_measures(arguments.deck)
+    if arguments.report:
+        results = log_results(arguments.report)
+        report(names, results)
+    else:
+        results = log_results(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
+    for name, value in judge(names, results).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"march: {error}", file=sys.stderr)
+        sys.exit(1)

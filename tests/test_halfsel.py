@@ -1,0 +1,33 @@
+import pytest
+
+from honbit.curves import MeasureError
+from honbit.halfsel import disturb_percent, read_supply, read_traces
+
+
+def test_known_bump_in_either_direction():
+    flat = [0.0, 0.0, 0.0, 0.0]
+    rising = [0.0, 0.1, 0.24, 0.05]
+    falling = [1.2, 1.1, 1.08, 1.19]
+    assert disturb_percent([flat, rising, falling], 1.2) == pytest.approx(20.0)
+    assert disturb_percent([falling, flat, rising], 1.2) == pytest.approx(20.0)
+    assert disturb_percent([[1.2, 1.2], [0.0, 0.06]], 1.2) == pytest.approx(5.0)
+
+
+def test_files(tmp_path):
+    data = tmp_path / "halfsel.txt"
+    data.write_text("0 0 0 1.2\n1e-9 0.1 1e-9 1.1\n2e-9 0.0 2e-9 1.2\n")
+    assert read_traces(str(data)) == [[0.0, 0.1, 0.0], [1.2, 1.1, 1.2]]
+    data.write_text("0 0 0\n")
+    with pytest.raises(MeasureError):
+        read_traces(str(data))
+    data.write_text("0 0 0 1.2\n1e-9 0.1\n")
+    with pytest.raises(MeasureError):
+        read_traces(str(data))
+    with pytest.raises(MeasureError):
+        read_traces(str(tmp_path / "absent.txt"))
+    log = tmp_path / "run.log"
+    log.write_text("x\nhalfsel supply 1.32\n")
+    assert read_supply(str(log)) == 1.32
+    log.write_text("x\n")
+    with pytest.raises(MeasureError):
+        read_supply(str(log))
