@@ -1,10 +1,13 @@
 * honbit write trip point: one row of 16 cells with its real drivers, word 0 written under a swept WL
 
-* the row driver runs from vwl, so WL rises only to the level under test while
-* the access timer sets the write pulse of the corner
+* the last stage of the WL driver runs from vwl, so WL rises only to the level under
+* test while the access timer sets the write pulse of the corner
+.option reltol=1e-3 method=trap
+
 .param vwl_level={vdd}
-.param tclk=2n
-.param tcheck={vdd > 1.0 ? 12n : 40n}
+* the edge waits for the timer's replicas to precharge after the uic start
+.param tclk={vdd > 1.0 ? 5n : 15n}
+.param tcheck={vdd > 1.0 ? tclk+10n : tclk+40n}
 .csparam tcheck_value={tcheck}
 .csparam supply_value={vdd}
 
@@ -40,7 +43,7 @@ rdata3 vss_src wdata3 500
 
 xtimer clk wl_level wwl_level rwl_level rgnd_level pre_level sae_level done done done done
 + wlen rwlen rgnden wwlen rel relw saen vdd 0 honbit_timer
-xrow row_sel wlen rwlen wl rwl vwl 0 honbit_rowdrv
+xrow row_sel wlen rwlen wl rwl vdd vwl 0 honbit_rowdrv
 
 * the row, word w in columns w, w+4, w+8, w+12
 xc0 bl0 blb0 wl wwl0 rwl rgnd0 q0 qb0 vdd 0 honbit_cell12t
@@ -127,7 +130,7 @@ while step < 7
   end
   alterparam vwl_level = $&level
   reset
-  tran 20p $&tcheck_value
+  tran 1n $&tcheck_value uic
   meas tran q0 find v(q0) at=$&tcheck_value
   meas tran q4 find v(q4) at=$&tcheck_value
   meas tran q8 find v(q8) at=$&tcheck_value

@@ -50,12 +50,12 @@ C {lab_pin.sym} 520 -80 0 1 {name=l13 lab=fq}
 C {lab_pin.sym} 480 -50 0 0 {name=l14 lab=BLB}
 C {lab_pin.sym} 520 -20 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 520 -50 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=M5 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=M5 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 80 -600 0 0 {name=l18 lab=Q}
 C {lab_pin.sym} 120 -570 0 1 {name=l19 lab=QB}
 C {lab_pin.sym} 120 -600 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M6 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M6 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 480 -600 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 520 -570 0 1 {name=l23 lab=Q}

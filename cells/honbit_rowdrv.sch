@@ -24,7 +24,8 @@ C {ipin.sym} -200 -940 0 0 {name=p3 lab=rwlen}
 C {opin.sym} -200 -910 0 0 {name=p4 lab=WL}
 C {opin.sym} -200 -880 0 0 {name=p5 lab=RWL}
 C {iopin.sym} -200 -850 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -200 -820 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -200 -820 0 0 {name=p7 lab=VWL}
+C {iopin.sym} -200 -790 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=row_sel}
@@ -46,7 +47,7 @@ C {lab_pin.sym} -20 -50 0 0 {name=l14 lab=row_sel}
 C {lab_pin.sym} 20 -20 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M5 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -530 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 620 -530 0 1 {name=l17 lab=VWL}
 C {lab_pin.sym} 580 -500 0 0 {name=l18 lab=wlb}
 C {lab_pin.sym} 620 -470 0 1 {name=l19 lab=WL}
 C {lab_pin.sym} 620 -500 0 1 {name=l20 lab=VDD}

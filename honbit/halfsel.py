@@ -4,11 +4,11 @@ import sys
 
 from honbit.curves import MeasureError
 
-SUPPLY = re.compile(r"^halfsel supply ([-+0-9.eE]+)\s*$")
+LINE = re.compile(r"^halfsel (supply|window) ([-+0-9.eE]+)\s*$")
 
 
-def read_traces(path):
-    """Columns of an ngspice wrdata file: (time, value) per trace; returns the value traces."""
+def read_traces(path, start=0.0):
+    """Columns of an ngspice wrdata file, (time, value) per trace; the value traces from start on."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing data file {path}")
     traces = None
@@ -20,9 +20,12 @@ def read_traces(path):
             if len(fields) % 2:
                 raise MeasureError(f"{path}:{number}: odd number of fields")
             try:
+                time = float(fields[0])
                 values = [float(field) for field in fields[1::2]]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
+            if time < start:
+                continue
             if traces is None:
                 traces = [[] for _ in values]
             if len(values) != len(traces):
@@ -45,22 +48,27 @@ def disturb_percent(traces, supply):
     return worst / supply * 100
 
 
-def read_supply(log):
+def read_settings(log):
+    """The supply and the start of the window, as the bench printed them."""
     if not os.path.isfile(log):
         raise MeasureError(f"missing log {log}")
+    settings = {}
     with open(log) as handle:
         for line in handle:
-            match = SUPPLY.match(line.strip())
+            match = LINE.match(line.strip())
             if match:
-                return float(match.group(1))
-    raise MeasureError(f"{log}: no supply line")
+                settings[match.group(1)] = float(match.group(2))
+    for name in ("supply", "window"):
+        if name not in settings:
+            raise MeasureError(f"{log}: no {name} line")
+    return settings
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    supply = read_supply(os.path.join(folder, "run.log"))
-    traces = read_traces(os.path.join(folder, "halfsel.txt"))
-    print(f"disturb_pct = {disturb_percent(traces, supply):.3f}")
+    settings = read_settings(os.path.join(folder, "run.log"))
+    traces = read_traces(os.path.join(folder, "halfsel.txt"), settings["window"])
+    print(f"disturb_pct = {disturb_percent(traces, settings['supply']):.3f}")
 
 
 if __name__ == "__main__":

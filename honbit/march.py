@@ -10,6 +10,7 @@ RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?
 READ = re.compile(r"^rd(\d+)_b(\d)_e([01])$")
 CELL = re.compile(r"^q(\d+)_(\d+)_e([01])$")
 ENERGY = re.compile(r"^e([wr])(\d+)$")
+BITLINE = re.compile(r"^bl_(\d+)_e([01])$")
 
 # a level inside this band of the supply is neither 0 nor 1
 LOW_BAND = 0.3
@@ -54,8 +55,8 @@ def judge(names, results):
     """Figures of a pattern bench, each from the measures of its own prefix.
 
     Wrong read bits and wrong cells add up to errors; energy is averaged over reads and
-    over writes; the worst of the access times, swings, sense margins and separations is
-    kept; leakage currents of the supplies add up.
+    over writes; the worst of the access times, bitline swings past vref, sense margins
+    and separations is kept; leakage currents of the supplies add up.
     """
     missing = [name for name in names if name not in results]
     if missing:
@@ -87,8 +88,13 @@ def judge(names, results):
             separations.append(value)
         elif name.startswith("access_"):
             access_times.append(value)
-        elif name.startswith("swing_"):
-            swings.append(value)
+        elif BITLINE.match(name):
+            # the bitline against vref when the sense amplifiers fire, on the side of the data
+            index, bit = BITLINE.match(name).groups()
+            reference = results.get(f"vref_{index}")
+            if reference is None:
+                raise MeasureError(f"{name} has no vref_{index}")
+            swings.append(value - reference if bit == "1" else reference - value)
         elif name.startswith("margin_"):
             margins.append(value)
         elif name.startswith("leak_"):

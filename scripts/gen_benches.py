@@ -149,6 +149,10 @@ def common_sources(title, stop_edges, clock):
     return [
         HEADER.format(title=title),
         "",
+        "* the default tolerance and trapezoidal steps take a third of the time points of",
+        "* the project's gear and 1e-4, and the pattern benches judge logic levels and edges",
+        ".option reltol=1e-3 method=trap",
+        "",
         "* one period for the 1.2 V and higher corners, one for the 0.75 V corners",
         ".param tper={vdd > 1.0 ? 5n : 25n}",
         ".param tedge=100p",
@@ -209,7 +213,7 @@ def initial_conditions(prefix):
 
 
 def control(maximum_step=None):
-    step = "20p $&tstop_value" + (f" 0 {maximum_step}" if maximum_step else "") + " uic"
+    step = "1n $&tstop_value" + (f" 0 {maximum_step}" if maximum_step else "") + " uic"
     return [
         "",
         ".control",
@@ -347,6 +351,8 @@ def clkhigh():
 
 
 HALFSEL_HEADER = """
+.option reltol=1e-3 method=trap
+
 * word 1 of row b is written with ones first, which leaves the M8/M10 nodes of row a's
 * word 1 cells high while they hold 0; then word 0 of row a is written and those cells
 * are row-half-selected against that charge
@@ -356,6 +362,9 @@ HALFSEL_HEADER = """
 .param tstop={3.2*tper}
 .csparam tstop_value={tstop}
 .csparam supply_value={vdd}
+
+* moves are taken from here on, after the uic start has settled
+.csparam window_value={0.8*tper}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -392,8 +401,8 @@ rdata3 first_src wdata3 500
 
 xtimer clk wl_level wwl_level rwl_level rgnd_level pre_level sae_level done done done done
 + wlen rwlen rgnden wwlen rel relw saen vdd 0 honbit_timer
-xrowa row_sel_a wlen rwlen wla rwla vdd 0 honbit_rowdrv
-xrowb row_sel_b wlen rwlen wlb rwlb vdd 0 honbit_rowdrv
+xrowa row_sel_a wlen rwlen wla rwla vdd vdd 0 honbit_rowdrv
+xrowb row_sel_b wlen rwlen wlb rwlb vdd vdd 0 honbit_rowdrv
 """
 
 COLUMNS = """
@@ -438,9 +447,10 @@ def halfsel():
         "* storage nodes of every cell that is never written",
         ".control",
         "set num_threads=1",
-        "tran 20p $&tstop_value",
+        "tran 1n $&tstop_value uic",
         "wrdata halfsel.txt " + " ".join(f"v(q{n}) v(qb{n})" for n in watched),
         'echo "halfsel supply $&supply_value"',
+        'echo "halfsel window $&window_value"',
         ".endc",
         ".end",
     ]
@@ -481,13 +491,13 @@ def read():
         "* top tile: rows 12 to 15, columns 12 to 15",
         "xtile bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 wwl12 wwl13 wwl14 wwl15",
         "+ rgnd12 rgnd13 rgnd14 rgnd15 wl12 wl13 wl14 wl15 rwl12 rwl13 rwl14 rwl15 vdd 0 honbit_tile4x4",
-        "xrow12 row_sel12 wlen rwlen wl12 rwl12 vdd 0 honbit_rowdrv",
-        "xrow13 row_sel13 wlen rwlen wl13 rwl13 vdd 0 honbit_rowdrv",
-        "xrow14 row_sel14 wlen rwlen wl14 rwl14 vdd 0 honbit_rowdrv",
-        "xrow15 row_sel15 wlen rwlen wl15 rwl15 vdd 0 honbit_rowdrv",
+        "xrow12 row_sel12 wlen rwlen wl12 rwl12 vdd vdd 0 honbit_rowdrv",
+        "xrow13 row_sel13 wlen rwlen wl13 rwl13 vdd vdd 0 honbit_rowdrv",
+        "xrow14 row_sel14 wlen rwlen wl14 rwl14 vdd vdd 0 honbit_rowdrv",
+        "xrow15 row_sel15 wlen rwlen wl15 rwl15 vdd vdd 0 honbit_rowdrv",
         "",
         "* rows 0 to 11 of column 15 are column-half-selected cells; one driver holds their lines",
-        "xrowlow row_sel0 wlen rwlen wl_low rwl_low vdd 0 honbit_rowdrv",
+        "xrowlow row_sel0 wlen rwlen wl_low rwl_low vdd vdd 0 honbit_rowdrv",
     ]
     for row in range(12):
         lines.append(f"xc{row} bl15 blb15 wl_low wwl15 rwl_low rgnd15 q{row} qb{row} vdd 0 honbit_cell12t")
@@ -542,14 +552,12 @@ def read():
                 f".meas tran access_{index} trig v(clk) val={{vdd/2}} td={clock.time(k, '-tedge')} rise=1"
                 f" targ v(dout3) val={{vdd/2}} td={clock.time(k)} {direction}=1"
             )
-        lines.append(f".meas tran bl_{index} find v(bl15) when v(saen)={{vdd/2}} td={clock.time(k)} rise=1")
+        lines.append(f".meas tran bl_{index}_e{bit} find v(bl15) when v(saen)={{vdd/2}} td={clock.time(k)} rise=1")
         lines.append(f".meas tran vref_{index} find v(vref) when v(saen)={{vdd/2}} td={clock.time(k)} rise=1")
         lines.append(
             f".meas tran margin_{index} trig v(done3) val={{vdd/2}} td={clock.time(k)} rise=1"
             f" targ v(saen) val={{vdd/2}} td={clock.time(k)} fall=1"
         )
-        sign = "bl_{0}-vref_{0}" if bit else "vref_{0}-bl_{0}"
-        lines.append(f".meas tran swing_{index} param='{sign.format(index)}'")
         lines.append(f".meas tran rd{index:02d}_b3_e{bit} find v(dout3) at={clock.time(k + 1, '-tedge')}")
     lines.append(f".meas tran supply find v(vdd) at={clock.time(stop, '-tper/2')}")
     lines += control()
@@ -571,7 +579,7 @@ def standby():
         "",
         ".control",
         "set num_threads=1",
-        "tran 20p $&tsettle_value 0 10n uic",
+        "tran 1n $&tsettle_value 0 10n uic",
         ".endc",
         ".end",
     ]

@@ -48,9 +48,12 @@ def ports(sheet, spec):
 
 def rowdrv(path):
     s = Sheet()
+    # WL's last stage runs from its own pin, tied to VDD in the macro, so that the write
+    # trip point can be taken with WL underdriven by a driver that is otherwise unchanged
     ports(s, [("ipin", "row_sel"), ("ipin", "wlen"), ("ipin", "rwlen"), ("opin", "WL"), ("opin", "RWL"),
-              ("iopin", "VDD"), ("iopin", "VSS")])
-    for col, (en, line, nb, mid) in enumerate([("wlen", "WL", "wlb", "wln"), ("rwlen", "RWL", "rwlb", "rwln")]):
+              ("iopin", "VDD"), ("iopin", "VWL"), ("iopin", "VSS")])
+    for col, (en, line, nb, mid, supply) in enumerate([("wlen", "WL", "wlb", "wln", "VWL"),
+                                                      ("rwlen", "RWL", "rwlb", "rwln", "VDD")]):
         x = col * 1200
         n = col * 6
         s.group(f"{line} gate and driver", x, -700)
@@ -58,7 +61,7 @@ def rowdrv(path):
         s.mos("pmos", f"M{n+2}", x + 300, -500, nb, en, "VDD", PR["nand_p"], 0.13, "nand pull-up, on when idle")
         s.mos("nmos", f"M{n+3}", x, -250, nb, en, mid, PR["nand_n"], 0.13, "strobe next to the output")
         s.mos("nmos", f"M{n+4}", x, -50, mid, "row_sel", "VSS", PR["nand_n"], 0.13, "stacked, off when idle")
-        s.mos("pmos", f"M{n+5}", x + 600, -500, line, nb, "VDD", PR["drv_p"], PR["drv_pl"], PR["drv_pnote"], PR["drv_ng"])
+        s.mos("pmos", f"M{n+5}", x + 600, -500, line, nb, supply, PR["drv_p"], PR["drv_pl"], PR["drv_pnote"], PR["drv_ng"])
         s.mos("nmos", f"M{n+6}", x + 600, -250, line, nb, "VSS", PR["drv_n"], 0.13, PR["drv_nnote"])
     s.write(path)
 

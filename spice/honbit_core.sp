@@ -20,22 +20,22 @@ xtimer clk wl wwl rwl rgnd pre sae done0 done1 done2 done3
 + wlen rwlen rgnden wwlen rel relw saen vdd vss honbit_timer
 
 * row drivers
-xrow0 row_sel0 wlen rwlen wlr0 rwlr0 vdd vss honbit_rowdrv
-xrow1 row_sel1 wlen rwlen wlr1 rwlr1 vdd vss honbit_rowdrv
-xrow2 row_sel2 wlen rwlen wlr2 rwlr2 vdd vss honbit_rowdrv
-xrow3 row_sel3 wlen rwlen wlr3 rwlr3 vdd vss honbit_rowdrv
-xrow4 row_sel4 wlen rwlen wlr4 rwlr4 vdd vss honbit_rowdrv
-xrow5 row_sel5 wlen rwlen wlr5 rwlr5 vdd vss honbit_rowdrv
-xrow6 row_sel6 wlen rwlen wlr6 rwlr6 vdd vss honbit_rowdrv
-xrow7 row_sel7 wlen rwlen wlr7 rwlr7 vdd vss honbit_rowdrv
-xrow8 row_sel8 wlen rwlen wlr8 rwlr8 vdd vss honbit_rowdrv
-xrow9 row_sel9 wlen rwlen wlr9 rwlr9 vdd vss honbit_rowdrv
-xrow10 row_sel10 wlen rwlen wlr10 rwlr10 vdd vss honbit_rowdrv
-xrow11 row_sel11 wlen rwlen wlr11 rwlr11 vdd vss honbit_rowdrv
-xrow12 row_sel12 wlen rwlen wlr12 rwlr12 vdd vss honbit_rowdrv
-xrow13 row_sel13 wlen rwlen wlr13 rwlr13 vdd vss honbit_rowdrv
-xrow14 row_sel14 wlen rwlen wlr14 rwlr14 vdd vss honbit_rowdrv
-xrow15 row_sel15 wlen rwlen wlr15 rwlr15 vdd vss honbit_rowdrv
+xrow0 row_sel0 wlen rwlen wlr0 rwlr0 vdd vdd vss honbit_rowdrv
+xrow1 row_sel1 wlen rwlen wlr1 rwlr1 vdd vdd vss honbit_rowdrv
+xrow2 row_sel2 wlen rwlen wlr2 rwlr2 vdd vdd vss honbit_rowdrv
+xrow3 row_sel3 wlen rwlen wlr3 rwlr3 vdd vdd vss honbit_rowdrv
+xrow4 row_sel4 wlen rwlen wlr4 rwlr4 vdd vdd vss honbit_rowdrv
+xrow5 row_sel5 wlen rwlen wlr5 rwlr5 vdd vdd vss honbit_rowdrv
+xrow6 row_sel6 wlen rwlen wlr6 rwlr6 vdd vdd vss honbit_rowdrv
+xrow7 row_sel7 wlen rwlen wlr7 rwlr7 vdd vdd vss honbit_rowdrv
+xrow8 row_sel8 wlen rwlen wlr8 rwlr8 vdd vdd vss honbit_rowdrv
+xrow9 row_sel9 wlen rwlen wlr9 rwlr9 vdd vdd vss honbit_rowdrv
+xrow10 row_sel10 wlen rwlen wlr10 rwlr10 vdd vdd vss honbit_rowdrv
+xrow11 row_sel11 wlen rwlen wlr11 rwlr11 vdd vdd vss honbit_rowdrv
+xrow12 row_sel12 wlen rwlen wlr12 rwlr12 vdd vdd vss honbit_rowdrv
+xrow13 row_sel13 wlen rwlen wlr13 rwlr13 vdd vdd vss honbit_rowdrv
+xrow14 row_sel14 wlen rwlen wlr14 rwlr14 vdd vdd vss honbit_rowdrv
+xrow15 row_sel15 wlen rwlen wlr15 rwlr15 vdd vdd vss honbit_rowdrv
 
 * column periphery
 xcolumns

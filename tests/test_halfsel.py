@@ -1,7 +1,7 @@
 import pytest
 
 from honbit.curves import MeasureError
-from honbit.halfsel import disturb_percent, read_supply, read_traces
+from honbit.halfsel import disturb_percent, read_settings, read_traces
 
 
 def test_known_bump_in_either_direction():
@@ -26,8 +26,16 @@ def test_files(tmp_path):
     with pytest.raises(MeasureError):
         read_traces(str(tmp_path / "absent.txt"))
     log = tmp_path / "run.log"
+    log.write_text("x\nhalfsel supply 1.32\nhalfsel window 4e-9\n")
+    assert read_settings(str(log)) == {"supply": 1.32, "window": 4e-9}
     log.write_text("x\nhalfsel supply 1.32\n")
-    assert read_supply(str(log)) == 1.32
-    log.write_text("x\n")
     with pytest.raises(MeasureError):
-        read_supply(str(log))
+        read_settings(str(log))
+
+
+def test_window_skips_the_start(tmp_path):
+    data = tmp_path / "halfsel.txt"
+    data.write_text("0 0.6 0 0.6\n1e-9 0.0 1e-9 1.2\n2e-9 0.05 2e-9 1.2\n")
+    traces = read_traces(str(data), 0.5e-9)
+    assert traces == [[0.0, 0.05], [1.2, 1.2]]
+    assert disturb_percent(traces, 1.2) == pytest.approx(0.05 / 1.2 * 100)

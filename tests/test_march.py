@@ -65,13 +65,22 @@ def test_log_and_deck_parsing(tmp_path):
 
 
 def test_worst_of_each_timing_figure_in_either_order():
-    names = NAMES + ["access_a", "access_b", "swing_a", "swing_b", "margin_a", "margin_b"]
-    first = judge(names, results(access_a=9e-9, access_b=11e-9, swing_a=0.12, swing_b=0.08, margin_a=3e-10, margin_b=2e-10))
-    second = judge(names, results(access_a=11e-9, access_b=9e-9, swing_a=0.08, swing_b=0.12, margin_a=2e-10, margin_b=3e-10))
+    names = NAMES + ["access_a", "access_b", "bl_1_e1", "vref_1", "bl_2_e0", "vref_2", "margin_a", "margin_b"]
+    first = judge(names, results(access_a=9e-9, access_b=11e-9, bl_1_e1=0.80, vref_1=0.66, bl_2_e0=0.58,
+                                 vref_2=0.66, margin_a=3e-10, margin_b=2e-10))
+    second = judge(names, results(access_a=11e-9, access_b=9e-9, bl_1_e1=0.74, vref_1=0.66, bl_2_e0=0.52,
+                                  vref_2=0.66, margin_a=2e-10, margin_b=3e-10))
     for figures in (first, second):
         assert figures["read_ns"] == pytest.approx(11)
         assert figures["swing_mv"] == pytest.approx(80)
         assert figures["sense_margin_ps"] == pytest.approx(200)
+
+
+def test_swing_sign_follows_the_data():
+    names = NAMES + ["bl_1_e1", "vref_1"]
+    assert judge(names, results(bl_1_e1=0.60, vref_1=0.66))["swing_mv"] == pytest.approx(-60)
+    with pytest.raises(MeasureError):
+        judge(NAMES + ["bl_1_e1"], results(bl_1_e1=0.60))
 
 
 def test_leakage_adds_the_supplies():
