@@ -2,7 +2,7 @@
 
 * the last stage of the WL driver runs from vwl, so WL rises only to the level under
 * test while the access timer sets the write pulse of the corner
-.option reltol=1e-3 method=trap
+.option reltol=1e-3
 
 .param vwl_level={vdd}
 * the edge waits for the timer's replicas to precharge after the uic start
@@ -119,7 +119,9 @@ xloadb15 blb15 0 cparasitic c=15f
 * flip counts only when every written cell holds its new data after the access
 .control
 set num_threads=1
-let low = 0
+* the search starts at 40% of the supply for a finer step; a cell that writes even
+* there is reported at that bound, which can only understate it
+let low = 0.4 * supply_value
 let high = supply_value
 let step = 0
 while step < 7

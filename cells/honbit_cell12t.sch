@@ -13,11 +13,12 @@ T {2x min: a cut foot must still
 sink a write of 0} 0 -440 0 0 0.2 0.2 {}
 T {2x min: stacked
 pull-down} 400 -440 0 0 0.2 0.2 {}
-T {long L: weakest device, so
-the access stack wins the
-write at VDD - 0.1 V on WL} 0 -760 0 0 0.2 0.2 {}
-T {2x min: series pair must beat
-the pull-up at sf_cold} 1000 -440 0 0 0.2 0.2 {}
+T {long L: weak against the access
+stack, yet strong enough to lift
+the floating node once a foot is cut} 0 -760 0 0 0.2 0.2 {}
+T {4x min: near threshold at 0.75 V and -20 C
+the series pair writes on current, and
+width is what buys write trip point} 1000 -440 0 0 0.2 0.2 {}
 T {wide: 200 mV on 35 fF
 within 3.5 ns at ss_cold} 1800 -440 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -1000 0 0 {name=p1 lab=BL}
@@ -60,25 +61,25 @@ C {lab_pin.sym} 520 -630 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 480 -600 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 520 -570 0 1 {name=l23 lab=Q}
 C {lab_pin.sym} 520 -600 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.03p ad=0.102p ps=0.2u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.06p ad=0.204p ps=0.2u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 -230 0 1 {name=l25 lab=Q}
 C {lab_pin.sym} 1080 -200 0 0 {name=l26 lab=WL}
 C {lab_pin.sym} 1120 -170 0 1 {name=l27 lab=wq}
 C {lab_pin.sym} 1120 -200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.03p ps=1.28u pd=0.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.06p ps=1.88u pd=0.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 -80 0 1 {name=l29 lab=wq}
 C {lab_pin.sym} 1080 -50 0 0 {name=l30 lab=WWL}
 C {lab_pin.sym} 1120 -20 0 1 {name=l31 lab=BL}
 C {lab_pin.sym} 1120 -50 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.03p ad=0.102p ps=0.2u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.06p ad=0.204p ps=0.2u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -230 0 1 {name=l33 lab=QB}
 C {lab_pin.sym} 1380 -200 0 0 {name=l34 lab=WL}
 C {lab_pin.sym} 1420 -170 0 1 {name=l35 lab=wqb}
 C {lab_pin.sym} 1420 -200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -50 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.03p ps=1.28u pd=0.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -50 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.06p ps=1.88u pd=0.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -80 0 1 {name=l37 lab=wqb}
 C {lab_pin.sym} 1380 -50 0 0 {name=l38 lab=WWL}

@@ -8,7 +8,7 @@ T {start: clk edge after the sequencer's clock-to-output time} 0 -260 0 0 0.3 0.
 T {four buffers track the flops clock-to-output time, the fifth and the latch add the 100 ps} 0 -220 0 0 0.2 0.2 {}
 T {access latch} 1000 -260 0 0 0.3 0.3 {}
 T {release and line phases} 2000 -260 0 0 0.3 0.3 {}
-T {three buffers each: 150 ps at ff_hot} 2000 -220 0 0 0.2 0.2 {}
+T {three buffers for the line phase: 150 ps at ff_hot} 2000 -220 0 0 0.2 0.2 {}
 T {strobes} 3000 -260 0 0 0.3 0.3 {}
 T {read replica: two read-port stacks on a MIM load} 4000 -260 0 0 0.3 0.3 {}
 T {same devices as M11 and M12, so the sense point follows the cell current at every corner} 4000 -220 0 0 0.2 0.2 {}
@@ -88,7 +88,14 @@ C {lab_pin.sym} 1960 200 0 0 {name=l28 lab=act1}
 C {lab_pin.sym} 2040 200 0 1 {name=l29 lab=act2}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 200 0 0 {name=xd1c VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1460 200 0 0 {name=l144 lab=act2}
-C {lab_pin.sym} 1540 200 0 1 {name=l145 lab=release}
+C {lab_pin.sym} 1540 200 0 1 {name=l145 lab=act3}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 0 0 0 {name=xd1d VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1460 0 0 0 {name=l160 lab=act3}
+C {lab_pin.sym} 1540 0 0 1 {name=l161 lab=act4}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 -200 0 0 {name=xd1e VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {two more: the column driver delays WWL, and the precharge must still be on when WWL is up} 1300 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 -200 0 0 {name=l162 lab=act4}
+C {lab_pin.sym} 1540 -200 0 1 {name=l163 lab=release}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 2000 400 0 0 {name=xd2a VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1960 400 0 0 {name=l30 lab=release}
 C {lab_pin.sym} 2040 400 0 1 {name=l31 lab=release1}
@@ -239,7 +246,7 @@ C {lab_pin.sym} 5940 600 0 0 {name=l128 lab=read_done}
 C {lab_pin.sym} 5940 640 0 0 {name=l129 lab=timeout}
 C {lab_pin.sym} 6060 600 0 1 {name=l130 lab=finish}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 6000 800 0 0 {name=xstop1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {wwl falls after wl and rgnd are back} 6100 840 0 0 0.2 0.2 {}
+
 C {lab_pin.sym} 5960 800 0 0 {name=l131 lab=finish}
 C {lab_pin.sym} 6040 800 0 1 {name=l132 lab=stop1}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 6000 1000 0 0 {name=xstop2 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -247,7 +254,14 @@ C {lab_pin.sym} 5960 1000 0 0 {name=l133 lab=stop1}
 C {lab_pin.sym} 6040 1000 0 1 {name=l134 lab=stop2}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 6000 1200 0 0 {name=xstop3 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 5960 1200 0 0 {name=l135 lab=stop2}
-C {lab_pin.sym} 6040 1200 0 1 {name=l136 lab=stop3}
+C {lab_pin.sym} 6040 1200 0 1 {name=l136 lab=stop2b}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 6500 800 0 0 {name=xstop5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {five buffers: WWL falls 150 ps after WL at the lines} 6600 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6460 800 0 0 {name=l164 lab=stop2b}
+C {lab_pin.sym} 6540 800 0 1 {name=l165 lab=stop2c}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 6500 1000 0 0 {name=xstop6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 6460 1000 0 0 {name=l166 lab=stop2c}
+C {lab_pin.sym} 6540 1000 0 1 {name=l167 lab=stop3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 6000 1400 0 0 {name=xstop4 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 5960 1400 0 0 {name=l137 lab=stop3}
 C {lab_pin.sym} 6040 1400 0 1 {name=l138 lab=stop_n}

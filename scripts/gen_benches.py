@@ -149,9 +149,9 @@ def common_sources(title, stop_edges, clock):
     return [
         HEADER.format(title=title),
         "",
-        "* the default tolerance and trapezoidal steps take a third of the time points of",
-        "* the project's gear and 1e-4, and the pattern benches judge logic levels and edges",
-        ".option reltol=1e-3 method=trap",
+        "* the default tolerance takes half the time points of the project's 1e-4, and",
+        "* the pattern benches judge logic levels and edges",
+        ".option reltol=1e-3",
         "",
         "* one period for the 1.2 V and higher corners, one for the 0.75 V corners",
         ".param tper={vdd > 1.0 ? 5n : 25n}",
@@ -313,16 +313,20 @@ def macro_bench(title, pattern, clock, extra):
 
 def access():
     core = "xdut.xcore."
+    clock = Clock()
+    start = clock.time(FIRST_EDGE)
+    reads = clock.time(FIRST_EDGE + 2)
+    half = "val={vdd/2}"
     extra = [
         "",
         "* phase separations at the lines: select, release, line, and back-to-back rows",
-        f".meas tran no_select_release trig v({core}wwlc1) val={{vdd/2}} rise=1 targ v({core}rel) val={{vdd/2}} rise=1",
-        f".meas tran no_release_line trig v({core}rel) val={{vdd/2}} rise=1 targ v({core}wlr3) val={{vdd/2}} rise=1",
-        f".meas tran no_line_select trig v({core}wlr3) val={{vdd/2}} fall=1 targ v({core}wwlc1) val={{vdd/2}} fall=1",
-        f".meas tran no_row_row trig v({core}wlr3) val={{vdd/2}} fall=1 targ v({core}wlr4) val={{vdd/2}} rise=1",
-        f".meas tran no_rwl_rgnd trig v({core}rwlr3) val={{vdd/2}} fall=1 targ v({core}rgndc1) val={{vdd/2}} rise=1",
+        f".meas tran no_select_release trig v({core}wwlc1) {half} td={start} rise=1 targ v({core}rel) {half} td={start} rise=1",
+        f".meas tran no_release_line trig v({core}rel) {half} td={start} rise=1 targ v({core}wlr3) {half} td={start} rise=1",
+        f".meas tran no_line_select trig v({core}wlr3) {half} td={start} fall=1 targ v({core}wwlc1) {half} td={start} fall=1",
+        f".meas tran no_row_row trig v({core}wlr3) {half} td={start} fall=1 targ v({core}wlr4) {half} td={start} rise=1",
+        f".meas tran no_rwl_rgnd trig v({core}rwlr3) {half} td={reads} fall=1 targ v({core}rgndc1) {half} td={reads} rise=1",
     ]
-    lines = macro_bench("honbit access: whole macro with the sequencer as transistors", access_pattern(), Clock(), extra)
+    lines = macro_bench("honbit access: whole macro with the sequencer as transistors", access_pattern(), clock, extra)
     lines += control()
     return "\n".join(lines) + "\n"
 
@@ -351,7 +355,7 @@ def clkhigh():
 
 
 HALFSEL_HEADER = """
-.option reltol=1e-3 method=trap
+.option reltol=1e-3
 
 * word 1 of row b is written with ones first, which leaves the M8/M10 nodes of row a's
 * word 1 cells high while they hold 0; then word 0 of row a is written and those cells

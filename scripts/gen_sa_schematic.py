@@ -1,8 +1,9 @@
 """Writes the xschem schematic of the sense amplifier, honbit_sa, to standard output."""
 import sys
 P = {}  # sizes, override from argv key=val
-P.update(win='2u', lin='0.4u', wsel='6u', wsae='4u', wxn='2u', lxn='0.4u', wxp='1u', lxp='0.13u', wrst='0.5u', wkick='1.33u', llog='0.13u', wb1p='0.8u', wb1n='0.4u', wb2p='2u', wb2n='1u',
-         wnn='1.2u', wnp='1.5u', wop1='1.5u', wkp='0.6u', won1='1.2u', won='0.6u', wop='1.2u')
+P.update(win='2u', lin='0.4u', wsel='3u', wsae='4u', wxn='2u', lxn='0.4u', wxp='1u', lxp='0.13u', wrst='0.5u', wirst='1u', wsae2='8u', wkick='1.33u',
+         llog='0.13u', lidle='0.25u', wb1p='0.8u', wb1n='0.4u', wb2p='1u', wb2n='0.5u', wb3p='0.6u', wb3n='0.3u', wup='2u', lup='0.25u', wdn='0.8u',
+         whp='0.6u', whn='0.3u', wkp='0.3u', wkn='0.3u', wop='0.8u', ldone='0.3u', won='0.6u')
 for a in sys.argv[1:]:
     k, v = a.split('='); P[k] = v
 
@@ -44,11 +45,12 @@ group('input pairs, one per word, selected at the drains', 0, -1520)
 for w in range(4):
     x = w * 700
     first = w == 0
-    mos('n', M(), x, -1400, P['wsel'], '0.13u', 'int_bl', f'sel{w}', f'bl_mux{w}', 'wide: a switch, not a\ncascode, so its mismatch\nstays out of the offset' if first else 'word select')
+    mos('n', M(), x, -1400, P['wsel'], '0.13u', 'int_bl', f'sel{w}', f'bl_mux{w}', 'a switch, not a cascode,\nso its mismatch stays out\nof the offset. 3u keeps\nint_bl light' if first else 'word select')
     mos('n', M(), x + 300, -1400, P['wsel'], '0.13u', 'int_ref', f'sel{w}', f'ref_mux{w}', 'matched to bl side')
     mos('n', M(), x, -1150, P['win'], P['lin'], f'bl_mux{w}', f'bl{w}', 'foot', 'long and wide: 3 sigma\noffset well under 50 mV' if first else 'same as bl0 pair')
     mos('n', M(), x + 300, -1150, P['win'], P['lin'], f'ref_mux{w}', 'vref', 'foot', 'matched to bl side')
-mos('n', M(), 1200, -900, P['wsae'], '0.13u', 'foot', 'sae', 'VSS', 'clocked tail shared by\nthe four pairs, wide for speed')
+mos('n', M(), 1200, -900, P['wsae'], '0.13u', 'foot', 'sae', 'tail', 'clocked tail shared by\nthe four pairs, wide for speed')
+mos('n', M(), 1600, -900, P['wsae2'], '0.13u', 'tail', 'sae', 'VSS', 'stacked for leakage, wide\nso the stack costs little speed')
 
 # kickback cancellation
 group('kickback cancellation', 0, -720)
@@ -64,34 +66,34 @@ mos('p', M(), 0, -1950, P['wxp'], P['lxp'], 'latch_set_n', 'latch_reset_n', 'VDD
 mos('p', M(), 300, -1950, P['wxp'], P['lxp'], 'latch_reset_n', 'latch_set_n', 'VDD', 'latch p, matched')
 mos('p', M(), 700, -1950, P['wrst'], '0.13u', 'latch_set_n', 'sae', 'VDD', 'output reset')
 mos('p', M(), 1000, -1950, P['wrst'], '0.13u', 'latch_reset_n', 'sae', 'VDD', 'output reset')
-mos('p', M(), 700, -1700, P['wrst'], '0.13u', 'int_bl', 'sae', 'VDD', 'internal reset, clears\nthe last decision')
-mos('p', M(), 1000, -1700, P['wrst'], '0.13u', 'int_ref', 'sae', 'VDD', 'internal reset')
+mos('p', M(), 700, -1700, P['wirst'], '0.13u', 'int_bl', 'sae', 'VDD', 'internal reset, wide: it also\nrecharges the selected pair\nthrough sel before sae')
+mos('p', M(), 1000, -1700, P['wirst'], '0.13u', 'int_ref', 'sae', 'VDD', 'internal reset, matched')
 
 # buffers, so that the latch sees the same load whatever dout holds
 group('output buffers of the latch', 0, -2520)
 for i, (src, mid, dst) in enumerate((('latch_set_n', 'set', 'set_n'), ('latch_reset_n', 'reset', 'reset_n'))):
     x = 300 * i * 2
-    mos('p', M(), x, -2400, P['wb1p'], P['llog'], mid, src, 'VDD', 'small: light load on the latch' if i == 0 else 'matched')
+    mos('p', M(), x, -2400, P['wb1p'], P['lidle'], mid, src, 'VDD', 'off when idle, long l\nfor leakage' if i == 0 else 'matched')
     mos('n', M(), x, -2250, P['wb1n'], P['llog'], mid, src, 'VSS', 'small: light load on the latch' if i == 0 else 'matched')
-    mos('p', M(), x + 300, -2400, P['wb2p'], P['llog'], dst, mid, 'VDD', 'drives the sr latch and done' if i == 0 else 'matched')
-    mos('n', M(), x + 300, -2250, P['wb2n'], P['llog'], dst, mid, 'VSS', 'drives the sr latch and done' if i == 0 else 'matched')
+    mos('p', M(), x + 300, -2400, P['wb2p' if i == 0 else 'wb3p'], P['llog'], dst, mid, 'VDD', 'drives the dout pull-up' if i == 0 else 'small: drives completion only')
+    mos('n', M(), x + 300, -2250, P['wb2n' if i == 0 else 'wb3n'], P['llog'], dst, mid, 'VSS', 'off when idle' if i == 0 else 'off when idle, small')
 
-# sr latch, active-low set and reset, dout is its own output
-group('sr latch on the latch outputs, drives dout', 1500, -2120)
-mos('p', M(), 1500, -1950, P['wop1'], P['llog'], 'dout', 'set_n', 'VDD', 'wide: raises the 10 fF\nload one gate after set_n')
-mos('p', M(), 1800, -1950, P['wkp'], P['llog'], 'dout', 'hold_n', 'VDD', 'holds dout high')
-mos('n', M(), 1500, -1700, P['won1'], P['llog'], 'dout', 'hold_n', 'set_stack', 'late input on top')
-mos('n', M(), 1800, -1700, P['won1'], P['llog'], 'set_stack', 'set_n', 'VSS', 'stacked pull-down of 10 fF')
-mos('p', M(), 2200, -1950, P['wnp'], P['llog'], 'hold_n', 'reset_n', 'VDD', 'nand pull-up')
-mos('p', M(), 2500, -1950, P['wkp'], P['llog'], 'hold_n', 'dout', 'VDD', 'holds hold_n high')
-mos('n', M(), 2200, -1700, P['wnn'], P['llog'], 'hold_n', 'dout', 'reset_stack', 'late input on top')
-mos('n', M(), 2500, -1700, P['wnn'], P['llog'], 'reset_stack', 'reset_n', 'VSS', 'same as the dout nand,\nso set_n and reset_n\nsee equal loads')
+# dout driver with a keeper that each input disables
+group('dout driver and keeper', 1500, -2120)
+mos('p', M(), 1500, -1950, P['wup'], P['lup'], 'dout', 'set_n', 'VDD', 'raises the 10 fF load,\nl above minimum for leakage')
+mos('n', M(), 1500, -1700, P['wdn'], P['llog'], 'dout', 'reset', 'VSS', 'lowers the 10 fF load\none gate after the latch')
+mos('p', M(), 1800, -1950, P['wkp'], P['lidle'], 'keep_up', 'hold_n', 'VDD', 'keeper')
+mos('p', M(), 1800, -1800, P['wkp'], P['lidle'], 'dout', 'reset', 'keep_up', 'off while reset is high')
+mos('n', M(), 1800, -1600, P['wkn'], P['llog'], 'dout', 'hold_n', 'keep_down', 'keeper')
+mos('n', M(), 1800, -1450, P['wkn'], P['llog'], 'keep_down', 'set_n', 'VSS', 'off while set_n is low')
+mos('p', M(), 2200, -1950, P['whp'], P['lidle'], 'hold_n', 'dout', 'VDD', 'feedback inverter,\nalso feeds completion')
+mos('n', M(), 2200, -1700, P['whn'], P['llog'], 'hold_n', 'dout', 'VSS', 'feedback inverter')
 
 # completion, done = (set and dout) or (reset and not dout)
 group('completion', 3000, -2120)
-mos('p', M(), 3600, -1950, P['wop'], P['llog'], 'done_up1', 'set_n', 'VDD', 'oai22 series pull-up')
+mos('p', M(), 3600, -1950, P['wop'], P['ldone'], 'done_up1', 'set_n', 'VDD', 'oai22 series pull-up,\noff when idle')
 mos('p', M(), 3600, -1800, P['wop'], P['llog'], 'done', 'hold_n', 'done_up1', 'hold_n falls only once\ndout has risen')
-mos('p', M(), 3900, -1950, P['wop'], P['llog'], 'done_up2', 'reset_n', 'VDD', 'oai22 series pull-up')
+mos('p', M(), 3900, -1950, P['wop'], P['ldone'], 'done_up2', 'reset_n', 'VDD', 'oai22 series pull-up,\noff when idle')
 mos('p', M(), 3900, -1800, P['wop'], P['llog'], 'done', 'dout', 'done_up2', 'waits for dout to fall')
 mos('n', M(), 3600, -1600, P['won'], P['llog'], 'done', 'set_n', 'done_down', 'oai22 pull-down')
 mos('n', M(), 3900, -1600, P['won'], P['llog'], 'done', 'hold_n', 'done_down', 'oai22 pull-down')

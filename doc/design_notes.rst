@@ -1,0 +1,94 @@
+Design notes
+============
+
+Failures met while building the macro, each with its cause and the fix that
+was made. Figures name the run that gave them.
+
+Timer start pulse too short to set the access latch
+---------------------------------------------------
+
+The first timer took its start pulse from three inverters after the delayed
+clock. At ff_hot and 1.32 V the pulse was about 80 ps wide, the NAND3 output
+reached only 0.18 V, and the access latch rose to 0.9 V and fell back, so no
+access started (unit deck of the timer, ff, 1.32 V, 85 C). The pulse now comes
+from two sd1 delay gates and an inverter, about 180 ps at ff_hot.
+
+Replica outputs of the wrong polarity
+-------------------------------------
+
+The read and write replicas were followed by two inverters, so ``sense`` and
+``write_done`` were high while the replicas were precharged, and ``finish``
+held the access latch in reset from power-up. One inverter and a buffer now
+follow each replica.
+
+Access latch left set at power-up
+---------------------------------
+
+With idle levels the timer has no way to finish an access, because neither the
+write replica nor the sense amplifiers run. A latch that powered up set would
+have stayed set, and the next access would have started without its select and
+release phases. The latch's reset gate now also takes the request, so an idle
+cycle or power-up clears it.
+
+Start delay that did not track the flops
+----------------------------------------
+
+Three sd1 delay gates gave 0.23 ns at ff_hot and 2.45 ns at ss_cold, a ratio of
+10.6, while the sequencer's flops change their outputs 0.15 and 1.62 ns after
+the clock. Four buf_1 stages match the flops within 10% at all five corners
+(kit DFF and buffer chain, 10 fF load), so the start delay is now five buffers:
+four that track the clock-to-output time and one for the margin.
+
+Pattern benches too slow for CI
+-------------------------------
+
+With the project's gear integration at reltol 1e-4, an idle clock edge of the
+whole macro cost about 150 time points at 25 ms of device evaluation each, and
+a six-access pattern took over ten minutes. The maximum step was also held to
+20 ps by the ``tran`` step. The benches now run at the default tolerance of
+1e-3 with a 1 ns step bound, and start with ``uic`` with the array set by
+``.ic``, which halves the time points. They judge logic levels and edges.
+Trapezoidal steps took a third of the time points but stopped 10 of 30
+mismatch samples of ``wtp`` at sf_cold with "timestep too small", so gear was
+kept.
+
+Operating point of the whole macro
+----------------------------------
+
+The operating point of the macro with 512 forced storage nodes and the
+d_cosim bridges stalled in gmin stepping for more than ten minutes at tt and
+1.2 V. The pattern benches start with ``uic`` and wait for the first access
+until the replicas have precharged.
+
+Write trip point held by the write pulse, not the cell
+------------------------------------------------------
+
+The first ``wtp`` bench starved the whole row driver from the swept WL level.
+Its gate then switched too slowly at 0.6 V, so the trip point came out at
+140 mV at ss_cold and at sf_cold whatever the cell did. The row driver now has
+a pin of its own for the last stage of WL (``VWL``, tied to ``vdd`` in the
+macro), and only that stage follows the swept level.
+
+With that fixed, the trip point still stayed near 140 mV. At 0.75 V and -20 C
+the access devices sit near their threshold at the trip point, so the write
+runs on subthreshold current during the timer's write pulse, which is about
+2 ns at sf_cold. A weaker pull-up (L of 1, 2 and 4 um) gave nothing, because
+the floating node must then be lifted by that same pull-up once the foot is
+cut. Doubling the access devices to 0.6 um moved the trip point from 0.598 to
+0.574 V of WL at both cold corners (schematic, no mismatch), and doubling the
+write replica's capacitor moved it less than the search's 12 mV step.
+
+Phase separations lost in the drivers
+-------------------------------------
+
+The timer separated its strobes by 150 ps or more, but ``access`` at tt and
+1.2 V measured 78 ps from WWL rising to the precharge release and 83 ps from
+WL falling to WWL falling at the lines, because the column driver delays WWL
+and the precharge gates take ``rel`` directly. Two buffers were added to the
+release delay and two to the stop chain.
+
+Separation measures that found the power-up edge
+------------------------------------------------
+
+``no_rwl_rgnd`` found the rise of RGND during the ``uic`` start and gave
+-32.6 ns. Every separation measure now starts at the edge of its access.
