@@ -93,9 +93,15 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 0 0 0 {name=xd1d VDD=VDD VSS=VSS prefi
 C {lab_pin.sym} 1460 0 0 0 {name=l160 lab=act3}
 C {lab_pin.sym} 1540 0 0 1 {name=l161 lab=act4}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 -200 0 0 {name=xd1e VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {two more: the column driver delays WWL, and the precharge must still be on when WWL is up} 1300 -260 0 0 0.2 0.2 {}
+T {four more: the column driver delays WWL, and the precharge must still be on when WWL is up} 1300 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -200 0 0 {name=l162 lab=act4}
-C {lab_pin.sym} 1540 -200 0 1 {name=l163 lab=release}
+C {lab_pin.sym} 1540 -200 0 1 {name=l163 lab=act5}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 -400 0 0 {name=xd1f VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1460 -400 0 0 {name=l190 lab=act5}
+C {lab_pin.sym} 1540 -400 0 1 {name=l191 lab=act6}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 -600 0 0 {name=xd1g VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1460 -600 0 0 {name=l199 lab=act6}
+C {lab_pin.sym} 1540 -600 0 1 {name=l200 lab=release}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 2000 400 0 0 {name=xd2a VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1960 400 0 0 {name=l30 lab=release}
 C {lab_pin.sym} 2040 400 0 1 {name=l31 lab=release1}
@@ -113,16 +119,27 @@ C {lab_pin.sym} 1940 980 0 0 {name=l36 lab=line_raw}
 C {lab_pin.sym} 1940 1020 0 0 {name=l37 lab=finish_b}
 C {lab_pin.sym} 2060 1000 0 1 {name=l38 lab=line}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 2000 1200 0 0 {name=xlined1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {rgnd follows rwl on both edges} 2100 1240 0 0 0.2 0.2 {}
+
 C {lab_pin.sym} 1960 1200 0 0 {name=l39 lab=line}
 C {lab_pin.sym} 2040 1200 0 1 {name=l40 lab=line1}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 2000 1400 0 0 {name=xlined2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1960 1400 0 0 {name=l41 lab=line1}
-C {lab_pin.sym} 2040 1400 0 1 {name=l42 lab=line_late}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 0 0 0 {name=xwwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2040 1400 0 1 {name=l42 lab=line2}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 2500 1200 0 0 {name=xlined3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2460 1200 0 0 {name=l192 lab=line2}
+C {lab_pin.sym} 2540 1200 0 1 {name=l193 lab=line3}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 2500 1400 0 0 {name=xlined4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2460 1400 0 0 {name=l194 lab=line3}
+C {lab_pin.sym} 2540 1400 0 1 {name=l195 lab=line_late}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 2500 1650 0 0 {name=xrgndwin VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {rgnd falls one buffer after rwl rises and rises four buffers after rwl falls} 2600 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2440 1630 0 0 {name=l196 lab=line1}
+C {lab_pin.sym} 2440 1670 0 0 {name=l197 lab=line_late}
+C {lab_pin.sym} 2560 1650 0 1 {name=l198 lab=rgnd_window}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 0 0 0 {name=xwwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 -20 0 0 {name=l43 lab=wwl}
 C {lab_pin.sym} 2940 20 0 0 {name=l44 lab=act}
-C {lab_pin.sym} 3060 0 0 1 {name=l45 lab=wwlen}
+C {lab_pin.sym} 3060 0 0 1 {name=l45 lab=wwlen_gate}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 200 0 0 {name=xpreb VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2960 200 0 0 {name=l46 lab=pre}
 C {lab_pin.sym} 3040 200 0 1 {name=l47 lab=pre_b}
@@ -138,21 +155,21 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 800 0 0 {name=xwlen VDD=VDD VSS=VSS p
 C {lab_pin.sym} 2940 780 0 0 {name=l54 lab=wl}
 C {lab_pin.sym} 2940 820 0 0 {name=l55 lab=line}
 C {lab_pin.sym} 3060 800 0 1 {name=l56 lab=wlen_gate}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 1000 0 0 {name=xrwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 1000 0 0 {name=xrwlen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 980 0 0 {name=l57 lab=rwl}
 C {lab_pin.sym} 2940 1020 0 0 {name=l58 lab=line}
-C {lab_pin.sym} 3060 1000 0 1 {name=l59 lab=rwlen}
+C {lab_pin.sym} 3060 1000 0 1 {name=l59 lab=rwlen_gate}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 1200 0 0 {name=xrgndb VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2960 1200 0 0 {name=l60 lab=rgnd}
 C {lab_pin.sym} 3040 1200 0 1 {name=l61 lab=rgnd_b}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 1400 0 0 {name=xrgnden VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 1380 0 0 {name=l62 lab=rgnd_b}
-C {lab_pin.sym} 2940 1420 0 0 {name=l63 lab=line_late}
+C {lab_pin.sym} 2940 1420 0 0 {name=l63 lab=rgnd_window}
 C {lab_pin.sym} 3060 1400 0 1 {name=l64 lab=rgnden_gate}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 3000 1600 0 0 {name=xsaen VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 3000 1600 0 0 {name=xsaen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2940 1580 0 0 {name=l65 lab=sae}
 C {lab_pin.sym} 2940 1620 0 0 {name=l66 lab=sense}
-C {lab_pin.sym} 3060 1600 0 1 {name=l67 lab=saen}
+C {lab_pin.sym} 3060 1600 0 1 {name=l67 lab=saen_gate}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 4000 0 0 0 {name=xrrep VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 3940 -20 0 0 {name=l68 lab=rwl}
 C {lab_pin.sym} 3940 20 0 0 {name=l69 lab=line_raw}
@@ -238,7 +255,14 @@ C {lab_pin.sym} 5960 200 0 0 {name=l123 lab=sense}
 C {lab_pin.sym} 6040 200 0 1 {name=l124 lab=timeout1}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 6000 400 0 0 {name=xtimeout2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 5960 400 0 0 {name=l125 lab=timeout1}
-C {lab_pin.sym} 6040 400 0 1 {name=l126 lab=timeout}
+C {lab_pin.sym} 6040 400 0 1 {name=l126 lab=timeout2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 6500 200 0 0 {name=xtimeout3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {four sd3 gates: longer than the sense amplifiers take at ss_cold} 6600 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6460 200 0 0 {name=l180 lab=timeout2}
+C {lab_pin.sym} 6540 200 0 1 {name=l181 lab=timeout3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 6500 400 0 0 {name=xtimeout4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 6460 400 0 0 {name=l182 lab=timeout3}
+C {lab_pin.sym} 6540 400 0 1 {name=l183 lab=timeout}
 C {sg13g2_stdcells/sg13g2_or3_1.sym} 6000 600 0 0 {name=xfinish VDD=VDD VSS=VSS prefix=sg13g2_ }
 T {every input holds until line_raw falls, so no latch is needed} 6100 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5940 560 0 0 {name=l127 lab=write_done}
@@ -281,3 +305,15 @@ C {sg13g2_stdcells/sg13g2_buf_8.sym} 3500 1400 0 0 {name=xrgndenbuf VDD=VDD VSS=
 T {112 um of RGND sink gates} 3600 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3460 1400 0 0 {name=l156 lab=rgnden_gate}
 C {lab_pin.sym} 3540 1400 0 1 {name=l157 lab=rgnden}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 3500 0 0 0 {name=xwwlenbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {16 column-driver gates} 3600 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 0 0 0 {name=l170 lab=wwlen_gate}
+C {lab_pin.sym} 3540 0 0 1 {name=l171 lab=wwlen}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 3500 1000 0 0 {name=xrwlenbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {16 row-driver gates} 3600 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 1000 0 0 {name=l172 lab=rwlen_gate}
+C {lab_pin.sym} 3540 1000 0 1 {name=l173 lab=rwlen}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 3500 1600 0 0 {name=xsaenbuf VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {four sense amplifiers: tails, resets and kickback dummies} 3600 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 1600 0 0 {name=l174 lab=saen_gate}
+C {lab_pin.sym} 3540 1600 0 1 {name=l175 lab=saen}

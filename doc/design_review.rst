@@ -120,7 +120,7 @@ Findings
      - serious
      - The sense point comes from a replica of two read-port stacks on a MIM
        load, so it follows the cell current.
-     - ``read.swing_mv`` at every corner; no limit is held on it yet
+     - ``read.swing_mv`` at every corner (row ``sense_swing``, at least 90 mV)
    * - 16
      - The transistor benches use the synthesised sequencer without the routed
        clock tree and port buffers.

@@ -85,7 +85,7 @@ class Clock:
     def time(self, k, offset="0"):
         holds = sum(1 for edge in self.held if edge < k)
         sign = "" if offset.startswith("-") else "+"
-        return f"{{({k}+1)*tper+{holds}*thold{sign}{offset}}}"
+        return f"{{tstart+({k}+1)*tper+{holds}*thold{sign}{offset}}}"
 
     def source(self, last):
         points = ["0 0"]
@@ -154,10 +154,14 @@ def common_sources(title, stop_edges, clock):
         ".option reltol=1e-3",
         "",
         "* one period for the 1.2 V and higher corners, one for the 0.75 V corners",
-        ".param tper={vdd > 1.0 ? 5n : 25n}",
+        ".param tper={vdd > 1.0 ? 5n : 40n}",
         ".param tedge=100p",
         ".param vref_fraction=0.88",
         ".param thold=100u",
+        "",
+        "* after the uic start the tie cells and replicas charge slowly at the cold corners,",
+        "* so reset is held and the clock waits before the first edge",
+        ".param tstart={vdd > 1.0 ? 20n : 100n}",
         f".param tstop={clock.time(stop_edges, 'tper/2')}",
         "",
         "* supplies",
@@ -169,7 +173,7 @@ def common_sources(title, stop_edges, clock):
         "* clock and reset",
     ] + clock.source(stop_edges) + [
         "rclk clk_src clk 200",
-        "vrst rst_src 0 pwl(0 {vdd} {0.1*tper} {vdd} {0.1*tper+tedge} 0 {0.5*tper} 0 {0.5*tper+tedge} {vdd})",
+        "vrst rst_src 0 pwl(0 {vdd} 1n {vdd} {1n+tedge} 0 {tstart+0.5*tper} 0 {tstart+0.5*tper+tedge} {vdd})",
         "rrst rst_src rst_n 500",
     ]
 
@@ -350,7 +354,7 @@ def clkhigh():
         [],
     )
     # the idle stretches need no fine steps; the accesses set their own
-    lines += control(maximum_step="20n")
+    lines += control(maximum_step="100n")
     return "\n".join(lines) + "\n"
 
 
@@ -360,7 +364,7 @@ HALFSEL_HEADER = """
 * word 1 of row b is written with ones first, which leaves the M8/M10 nodes of row a's
 * word 1 cells high while they hold 0; then word 0 of row a is written and those cells
 * are row-half-selected against that charge
-.param tper={vdd > 1.0 ? 5n : 25n}
+.param tper={vdd > 1.0 ? 5n : 40n}
 .param tq={vdd > 1.0 ? 150p : 1.2n}
 .param tedge=100p
 .param tstop={3.2*tper}
