@@ -124,7 +124,7 @@ set num_threads=1
 let low = 0.4 * supply_value
 let high = supply_value
 let step = 0
-while step < 7
+while step < 6
   if step = 0
     let level = high
   else

@@ -92,3 +92,36 @@ Separation measures that found the power-up edge
 
 ``no_rwl_rgnd`` found the rise of RGND during the ``uic`` start and gave
 -32.6 ns. Every separation measure now starts at the edge of its access.
+
+Requests lost after a uic start at the cold corners
+---------------------------------------------------
+
+In ``read`` at ss_cold the first request, at the fourth edge after reset, was
+not taken. After the ``uic`` start the tie cell of the synchroniser charges
+its output slowly at -20 C, and it was still at 0.54 V at the first edge, so
+the synchroniser took its first 1 one edge late. This is an artefact of
+starting every node at 0 V. The pattern benches now hold reset and wait
+100 ns at the 0.75 V corners (20 ns above 1 V) before the first edge.
+
+Read access at ss_cold
+----------------------
+
+``read`` at ss_cold, 0.75 V and -20 C gives 17.0 ns from the clock edge to
+``dout`` against the specification's 15 ns (schematic, first attempt). The
+phases take, from the edge: start delay 2.4 ns, access latch 3.6 ns, release
+8.1 ns, RWL 10.2 ns, sense amplifiers enabled 13.0 ns, ``dout`` 16.2 ns. Every
+fixed separation of 150 ps at ff_hot costs about 1 ns at ss_cold, because the
+kit gates that make them slow down about 6.5 times between the two corners.
+An RC stage of the kit's rhigh resistor and a MIM capacitor was tried for
+these delays and slowed down by the same ratio (292 ps at ff_hot, 1.9 ns at
+ss_cold), because the buffer after it switches late on a slow ramp at
+0.75 V. The next attempt will take each phase from a dummy of the driver that
+it must follow, so that no separation is padded for the slowest driver, and
+will shorten the sense amplifier's decision at ss_cold.
+
+Clock period at 0.75 V
+----------------------
+
+At ss_cold an access with its restore takes about 35 ns, so the first 25 ns
+period let the next edge arrive during the previous access. The pattern
+benches now use 40 ns at 0.75 V and 5 ns above 1 V.
