@@ -25,8 +25,8 @@ build/seq/honbit_seq.vvp: rtl/honbit_seq.sv scripts/build_seq_vvp.sh
 
 # the typical-corner march, with what it wrote and read
 sim: all
-	signoff sim signoff/honbit.toml march --corner tt | tee build/march_tt.log
-	python3 -m honbit.march --report build/signoff/honbit.sim.march/spec/march/tt/run.log benches/march.sp
+	signoff sim signoff/honbit.toml march --corner tt --at vdd=1.2 --out build/sim
+	python3 -m honbit.march --report build/sim/spec/march/tt_vdd_1.2/run.log benches/march.sp
 
 unit:
 	python3 -m pytest -q tests

@@ -5,10 +5,9 @@ V {}
 S {}
 E {}
 T {input pairs, one per word, selected at the drains} 0 -1520 0 0 0.3 0.3 {}
-T {a switch, not a cascode,
-so its mismatch stays out
-of the offset. 3u keeps
-int_bl light} 60 -1420 0 0 0.2 0.2 {}
+T {wide: a switch, not a
+cascode, so its mismatch
+stays out of the offset} 60 -1420 0 0 0.2 0.2 {}
 T {matched to bl side} 360 -1420 0 0 0.2 0.2 {}
 T {long and wide: 3 sigma
 offset well under 50 mV} 60 -1170 0 0 0.2 0.2 {}
@@ -77,8 +76,10 @@ T {feedback inverter,
 also feeds completion} 2260 -1970 0 0 0.2 0.2 {}
 T {feedback inverter} 2260 -1720 0 0 0.2 0.2 {}
 T {completion} 3000 -2120 0 0 0.3 0.3 {}
-T {oai22 series pull-up,
-off when idle} 3660 -1970 0 0 0.2 0.2 {}
+T {oai22 series pull-up, off
+when idle, shorter than
+its twin: a read of 1
+ends later} 3660 -1970 0 0 0.2 0.2 {}
 T {hold_n falls only once
 dout has risen} 3660 -1820 0 0 0.2 0.2 {}
 T {oai22 series pull-up,
@@ -90,12 +91,12 @@ T {oai22 pull-down} 3660 -1420 0 0 0.2 0.2 {}
 T {oai22 pull-down} 3960 -1420 0 0 0.2 0.2 {}
 T {wire loads} 3000 -1220 0 0 0.3 0.3 {}
 T {int_bl and int_ref run across the four pairs} 3000 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1400 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1400 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -1430 0 1 {name=l1 lab=int_bl}
 C {lab_pin.sym} -20 -1400 0 0 {name=l2 lab=sel0}
 C {lab_pin.sym} 20 -1370 0 1 {name=l3 lab=bl_mux0}
 C {lab_pin.sym} 20 -1400 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1400 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1400 0 0 {name=M2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -1430 0 1 {name=l5 lab=int_ref}
 C {lab_pin.sym} 280 -1400 0 0 {name=l6 lab=sel0}
 C {lab_pin.sym} 320 -1370 0 1 {name=l7 lab=ref_mux0}
@@ -110,12 +111,12 @@ C {lab_pin.sym} 320 -1180 0 1 {name=l13 lab=ref_mux0}
 C {lab_pin.sym} 280 -1150 0 0 {name=l14 lab=vref}
 C {lab_pin.sym} 320 -1120 0 1 {name=l15 lab=foot}
 C {lab_pin.sym} 320 -1150 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1400 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1400 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -1430 0 1 {name=l17 lab=int_bl}
 C {lab_pin.sym} 680 -1400 0 0 {name=l18 lab=sel1}
 C {lab_pin.sym} 720 -1370 0 1 {name=l19 lab=bl_mux1}
 C {lab_pin.sym} 720 -1400 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1400 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1400 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1430 0 1 {name=l21 lab=int_ref}
 C {lab_pin.sym} 980 -1400 0 0 {name=l22 lab=sel1}
 C {lab_pin.sym} 1020 -1370 0 1 {name=l23 lab=ref_mux1}
@@ -130,12 +131,12 @@ C {lab_pin.sym} 1020 -1180 0 1 {name=l29 lab=ref_mux1}
 C {lab_pin.sym} 980 -1150 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} 1020 -1120 0 1 {name=l31 lab=foot}
 C {lab_pin.sym} 1020 -1150 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1400 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1400 0 0 {name=M9 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -1430 0 1 {name=l33 lab=int_bl}
 C {lab_pin.sym} 1380 -1400 0 0 {name=l34 lab=sel2}
 C {lab_pin.sym} 1420 -1370 0 1 {name=l35 lab=bl_mux2}
 C {lab_pin.sym} 1420 -1400 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1400 0 0 {name=M10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1400 0 0 {name=M10 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -1430 0 1 {name=l37 lab=int_ref}
 C {lab_pin.sym} 1680 -1400 0 0 {name=l38 lab=sel2}
 C {lab_pin.sym} 1720 -1370 0 1 {name=l39 lab=ref_mux2}
@@ -150,12 +151,12 @@ C {lab_pin.sym} 1720 -1180 0 1 {name=l45 lab=ref_mux2}
 C {lab_pin.sym} 1680 -1150 0 0 {name=l46 lab=vref}
 C {lab_pin.sym} 1720 -1120 0 1 {name=l47 lab=foot}
 C {lab_pin.sym} 1720 -1150 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -1400 0 0 {name=M13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -1400 0 0 {name=M13 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -1430 0 1 {name=l49 lab=int_bl}
 C {lab_pin.sym} 2080 -1400 0 0 {name=l50 lab=sel3}
 C {lab_pin.sym} 2120 -1370 0 1 {name=l51 lab=bl_mux3}
 C {lab_pin.sym} 2120 -1400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1400 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1400 0 0 {name=M14 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -1430 0 1 {name=l53 lab=int_ref}
 C {lab_pin.sym} 2380 -1400 0 0 {name=l54 lab=sel3}
 C {lab_pin.sym} 2420 -1370 0 1 {name=l55 lab=ref_mux3}
@@ -275,7 +276,7 @@ C {lab_pin.sym} 320 -2430 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 280 -2400 0 0 {name=l146 lab=set}
 C {lab_pin.sym} 320 -2370 0 1 {name=l147 lab=set_n}
 C {lab_pin.sym} 320 -2400 0 1 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2250 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -2250 0 0 {name=M38 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -2280 0 1 {name=l149 lab=set_n}
 C {lab_pin.sym} 280 -2250 0 0 {name=l150 lab=set}
 C {lab_pin.sym} 320 -2220 0 1 {name=l151 lab=VSS}
@@ -290,17 +291,17 @@ C {lab_pin.sym} 620 -2280 0 1 {name=l157 lab=reset}
 C {lab_pin.sym} 580 -2250 0 0 {name=l158 lab=latch_reset_n}
 C {lab_pin.sym} 620 -2220 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 620 -2250 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -2400 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -2400 0 0 {name=M41 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -2430 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} 880 -2400 0 0 {name=l162 lab=reset}
 C {lab_pin.sym} 920 -2370 0 1 {name=l163 lab=reset_n}
 C {lab_pin.sym} 920 -2400 0 1 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -2250 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -2250 0 0 {name=M42 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -2280 0 1 {name=l165 lab=reset_n}
 C {lab_pin.sym} 880 -2250 0 0 {name=l166 lab=reset}
 C {lab_pin.sym} 920 -2220 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 920 -2250 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1950 0 0 {name=M43 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1950 0 0 {name=M43 l=0.25u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1980 0 1 {name=l169 lab=VDD}
 C {lab_pin.sym} 1480 -1950 0 0 {name=l170 lab=set_n}
 C {lab_pin.sym} 1520 -1920 0 1 {name=l171 lab=dout}
@@ -330,17 +331,17 @@ C {lab_pin.sym} 1820 -1480 0 1 {name=l189 lab=keep_down}
 C {lab_pin.sym} 1780 -1450 0 0 {name=l190 lab=set_n}
 C {lab_pin.sym} 1820 -1420 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 1820 -1450 0 1 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1950 0 0 {name=M49 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1950 0 0 {name=M49 l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -1980 0 1 {name=l193 lab=VDD}
 C {lab_pin.sym} 2180 -1950 0 0 {name=l194 lab=dout}
 C {lab_pin.sym} 2220 -1920 0 1 {name=l195 lab=hold_n}
 C {lab_pin.sym} 2220 -1950 0 1 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1700 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1700 0 0 {name=M50 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -1730 0 1 {name=l197 lab=hold_n}
 C {lab_pin.sym} 2180 -1700 0 0 {name=l198 lab=dout}
 C {lab_pin.sym} 2220 -1670 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 2220 -1700 0 1 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1950 0 0 {name=M51 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1950 0 0 {name=M51 l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -1980 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 3580 -1950 0 0 {name=l202 lab=set_n}
 C {lab_pin.sym} 3620 -1920 0 1 {name=l203 lab=done_up1}
@@ -350,7 +351,7 @@ C {lab_pin.sym} 3620 -1830 0 1 {name=l205 lab=done_up1}
 C {lab_pin.sym} 3580 -1800 0 0 {name=l206 lab=hold_n}
 C {lab_pin.sym} 3620 -1770 0 1 {name=l207 lab=done}
 C {lab_pin.sym} 3620 -1800 0 1 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -1950 0 0 {name=M53 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -1950 0 0 {name=M53 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -1980 0 1 {name=l209 lab=VDD}
 C {lab_pin.sym} 3880 -1950 0 0 {name=l210 lab=reset_n}
 C {lab_pin.sym} 3920 -1920 0 1 {name=l211 lab=done_up2}
@@ -360,22 +361,22 @@ C {lab_pin.sym} 3920 -1830 0 1 {name=l213 lab=done_up2}
 C {lab_pin.sym} 3880 -1800 0 0 {name=l214 lab=dout}
 C {lab_pin.sym} 3920 -1770 0 1 {name=l215 lab=done}
 C {lab_pin.sym} 3920 -1800 0 1 {name=l216 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1600 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1600 0 0 {name=M55 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -1630 0 1 {name=l217 lab=done}
 C {lab_pin.sym} 3580 -1600 0 0 {name=l218 lab=set_n}
 C {lab_pin.sym} 3620 -1570 0 1 {name=l219 lab=done_down}
 C {lab_pin.sym} 3620 -1600 0 1 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -1600 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -1600 0 0 {name=M56 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -1630 0 1 {name=l221 lab=done}
 C {lab_pin.sym} 3880 -1600 0 0 {name=l222 lab=hold_n}
 C {lab_pin.sym} 3920 -1570 0 1 {name=l223 lab=done_down}
 C {lab_pin.sym} 3920 -1600 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1400 0 0 {name=M57 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1400 0 0 {name=M57 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -1430 0 1 {name=l225 lab=done_down}
 C {lab_pin.sym} 3580 -1400 0 0 {name=l226 lab=reset_n}
 C {lab_pin.sym} 3620 -1370 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 3620 -1400 0 1 {name=l228 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -1400 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -1400 0 0 {name=M58 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -1430 0 1 {name=l229 lab=done_down}
 C {lab_pin.sym} 3880 -1400 0 0 {name=l230 lab=dout}
 C {lab_pin.sym} 3920 -1370 0 1 {name=l231 lab=VSS}

@@ -125,3 +125,28 @@ Clock period at 0.75 V
 At ss_cold an access with its restore takes about 35 ns, so the first 25 ns
 period let the next edge arrive during the previous access. The pattern
 benches now use 40 ns at 0.75 V and 5 ns above 1 V.
+
+Clock period above 1 V
+----------------------
+
+After the release and stop delays were lengthened, a read at tt and 1.2 V
+with its restore took about 5 ns, so with a 5 ns period the next access began
+while the sense amplifiers' completion was still high, and the new access was
+ended at once by the finish logic (``read`` at tt, 1.2 V: WWL pulsed for 0.2 ns
+and the write of row 15 never happened). The pattern benches now use an 8 ns
+period above 1 V.
+
+Sense amplifier: input stage and reset
+--------------------------------------
+
+The plan's tail-selected input pairs gave a large built-in offset (finding 18
+of the design review), so the word is selected at the pairs' drains. In the
+second pass the internal nodes were found not to be fully reset when ``sel``
+rose 1.5 ns before ``sae``: they shared charge with the select network that
+the last read had discharged, and sat 16 to 44 mV apart depending on the
+previous decision, which showed as an 11 mV band of history-dependent
+decisions at ss_cold. The internal reset PMOS was widened from 0.5 to 1 um,
+which brings that difference to 0.4 mV. The gates after the latch were given
+longer PMOS and the clocked tail was stacked, which took the leakage from
+24 nA to 8 nA per amplifier (ff, 0.75 V, 85 C, designer's deck). A read of 1
+at ss_cold got slower, from 2.2 to 2.7 ns between ``sae`` and ``dout``.

@@ -3,9 +3,10 @@ Design review
 
 The plan of HONBIT was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked through a concrete
-case, and the plan was changed where the finding held. The first twelve come
-from the first review, the last five from a second reading of the plan and the
-specification. Nothing in the second reading was simulated by its authors.
+case, and the plan was changed where the finding held. Findings 1 to 12 come
+from the first review and 13 to 17 from a second reading of the plan and the
+specification; neither was simulated by its authors. Finding 18 was met while
+building the sense amplifier and changes the plan's input stage.
 
 Findings
 --------
@@ -134,6 +135,19 @@ Findings
        rises and accepted from the fourth.
      - every pattern bench issues its first request at the fourth edge; the
        sequencer's own bench is not built yet
+   * - 18
+     - With the word selected in the tails of the four input pairs, an idle
+       pair's tail floats during reset, charges to about 1.0 V through its
+       pair, and dumps that charge into the latch when ``sae`` rises. The
+       built-in offset was over 200 mV at tt and 1.2 V and 85 mV at ss_cold
+       (nominal models), 115 and 45 mV with kickback compensation.
+     - serious
+     - Found while building the sense amplifier, after the plan. The word is
+       selected at the drains of the pairs, so an idle pair is cut off from the
+       latch, and all pairs share one clocked tail; dummies on each bitline and
+       on ``vref`` return the input devices' channel charge.
+     - offset of 30 fixed-seed samples at ss_cold and tt, 0.75 V (designer's
+       decks, outside CI); ``read`` at every corner
 
 The wide-line spacing and latch-up rules (LU.b, M1.e, M1.f, Mn.e, Mn.f) are in
 the kit's KLayout deck, which the sign-off's DRC runs whole. No layout exists

@@ -154,7 +154,7 @@ def common_sources(title, stop_edges, clock):
         ".option reltol=1e-3",
         "",
         "* one period for the 1.2 V and higher corners, one for the 0.75 V corners",
-        ".param tper={vdd > 1.0 ? 5n : 40n}",
+        ".param tper={vdd > 1.0 ? 8n : 40n}",
         ".param tedge=100p",
         ".param vref_fraction=0.88",
         ".param thold=100u",
@@ -364,7 +364,7 @@ HALFSEL_HEADER = """
 * word 1 of row b is written with ones first, which leaves the M8/M10 nodes of row a's
 * word 1 cells high while they hold 0; then word 0 of row a is written and those cells
 * are row-half-selected against that charge
-.param tper={vdd > 1.0 ? 5n : 40n}
+.param tper={vdd > 1.0 ? 8n : 40n}
 .param tq={vdd > 1.0 ? 150p : 1.2n}
 .param tedge=100p
 .param tstop={3.2*tper}

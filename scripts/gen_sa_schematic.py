@@ -1,9 +1,9 @@
 """Writes the xschem schematic of the sense amplifier, honbit_sa, to standard output."""
 import sys
 P = {}  # sizes, override from argv key=val
-P.update(win='2u', lin='0.4u', wsel='3u', wsae='4u', wxn='2u', lxn='0.4u', wxp='1u', lxp='0.13u', wrst='0.5u', wirst='1u', wsae2='8u', wkick='1.33u',
-         llog='0.13u', lidle='0.25u', wb1p='0.8u', wb1n='0.4u', wb2p='1u', wb2n='0.5u', wb3p='0.6u', wb3n='0.3u', wup='2u', lup='0.25u', wdn='0.8u',
-         whp='0.6u', whn='0.3u', wkp='0.3u', wkn='0.3u', wop='0.8u', ldone='0.3u', won='0.6u')
+P.update(win='2u', lin='0.4u', wsel='6u', wsae='4u', wxn='2u', lxn='0.4u', wxp='1u', lxp='0.13u', wrst='0.5u', wirst='1u', wsae2='8u', wkick='1.33u',
+         llog='0.13u', lidle='0.25u', wb1p='0.8u', wb1n='0.4u', wb2p='1u', wb2n='0.4u', wb3p='0.4u', wb3n='0.2u', wup='1.8u', lup='0.25u', wdn='0.8u',
+         whp='0.4u', whn='0.4u', wkp='0.3u', wkn='0.3u', wop='0.8u', ldone1='0.25u', ldone='0.4u', won='0.4u')
 for a in sys.argv[1:]:
     k, v = a.split('='); P[k] = v
 
@@ -45,7 +45,7 @@ group('input pairs, one per word, selected at the drains', 0, -1520)
 for w in range(4):
     x = w * 700
     first = w == 0
-    mos('n', M(), x, -1400, P['wsel'], '0.13u', 'int_bl', f'sel{w}', f'bl_mux{w}', 'a switch, not a cascode,\nso its mismatch stays out\nof the offset. 3u keeps\nint_bl light' if first else 'word select')
+    mos('n', M(), x, -1400, P['wsel'], '0.13u', 'int_bl', f'sel{w}', f'bl_mux{w}', 'wide: a switch, not a\ncascode, so its mismatch\nstays out of the offset' if first else 'word select')
     mos('n', M(), x + 300, -1400, P['wsel'], '0.13u', 'int_ref', f'sel{w}', f'ref_mux{w}', 'matched to bl side')
     mos('n', M(), x, -1150, P['win'], P['lin'], f'bl_mux{w}', f'bl{w}', 'foot', 'long and wide: 3 sigma\noffset well under 50 mV' if first else 'same as bl0 pair')
     mos('n', M(), x + 300, -1150, P['win'], P['lin'], f'ref_mux{w}', 'vref', 'foot', 'matched to bl side')
@@ -91,7 +91,7 @@ mos('n', M(), 2200, -1700, P['whn'], P['llog'], 'hold_n', 'dout', 'VSS', 'feedba
 
 # completion, done = (set and dout) or (reset and not dout)
 group('completion', 3000, -2120)
-mos('p', M(), 3600, -1950, P['wop'], P['ldone'], 'done_up1', 'set_n', 'VDD', 'oai22 series pull-up,\noff when idle')
+mos('p', M(), 3600, -1950, P['wop'], P['ldone1'], 'done_up1', 'set_n', 'VDD', 'oai22 series pull-up, off\nwhen idle, shorter than\nits twin: a read of 1\nends later')
 mos('p', M(), 3600, -1800, P['wop'], P['llog'], 'done', 'hold_n', 'done_up1', 'hold_n falls only once\ndout has risen')
 mos('p', M(), 3900, -1950, P['wop'], P['ldone'], 'done_up2', 'reset_n', 'VDD', 'oai22 series pull-up,\noff when idle')
 mos('p', M(), 3900, -1800, P['wop'], P['llog'], 'done', 'dout', 'done_up2', 'waits for dout to fall')
