@@ -6,6 +6,14 @@ class MeasureError(Exception):
     pass
 
 
+def text_lines(path, what="file"):
+    """The lines of a file that a measurement needs; a missing file is an error."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing {what} {path}")
+    with open(path) as handle:
+        return handle.read().splitlines()
+
+
 def read_columns(path, columns):
     """Read an ngspice wrdata file; each quantity comes as an (x, y) pair of columns."""
     if not os.path.isfile(path):

@@ -2,7 +2,7 @@ import os
 import re
 import sys
 
-from honbit.curves import MeasureError
+from honbit.curves import MeasureError, text_lines
 
 LINE = re.compile(r"^halfsel (supply|window) ([-+0-9.eE]+)\s*$")
 
@@ -50,14 +50,11 @@ def disturb_percent(traces, supply):
 
 def read_settings(log):
     """The supply and the start of the window, as the bench printed them."""
-    if not os.path.isfile(log):
-        raise MeasureError(f"missing log {log}")
     settings = {}
-    with open(log) as handle:
-        for line in handle:
-            match = LINE.match(line.strip())
-            if match:
-                settings[match.group(1)] = float(match.group(2))
+    for line in text_lines(log, "log"):
+        match = LINE.match(line.strip())
+        if match:
+            settings[match.group(1)] = float(match.group(2))
     for name in ("supply", "window"):
         if name not in settings:
             raise MeasureError(f"{log}: no {name} line")

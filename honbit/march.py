@@ -3,7 +3,7 @@ import os
 import re
 import sys
 
-from honbit.curves import MeasureError
+from honbit.curves import MeasureError, text_lines
 
 MEASURE = re.compile(r"^\.meas\s+tran\s+(\w+)\s", re.IGNORECASE)
 RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -18,28 +18,22 @@ HIGH_BAND = 0.7
 
 
 def deck_measures(deck):
-    if not os.path.isfile(deck):
-        raise MeasureError(f"missing deck {deck}")
     names = []
-    with open(deck) as handle:
-        for line in handle:
-            match = MEASURE.match(line)
-            if match:
-                names.append(match.group(1).lower())
+    for line in text_lines(deck, "deck"):
+        match = MEASURE.match(line)
+        if match:
+            names.append(match.group(1).lower())
     if not names:
         raise MeasureError(f"{deck}: no measures")
     return names
 
 
 def log_results(log):
-    if not os.path.isfile(log):
-        raise MeasureError(f"missing log {log}")
     results = {}
-    with open(log) as handle:
-        for line in handle:
-            match = RESULT.match(line.strip())
-            if match:
-                results[match.group(1).lower()] = float(match.group(2))
+    for line in text_lines(log, "log"):
+        match = RESULT.match(line.strip())
+        if match:
+            results[match.group(1).lower()] = float(match.group(2))
     return results
 
 

@@ -2,20 +2,17 @@ import os
 import re
 import sys
 
-from honbit.curves import MeasureError
+from honbit.curves import MeasureError, text_lines
 
 STEP = re.compile(r"^wtp step (\d+) level ([-+0-9.eE]+) written ([01])\s*$")
 
 
 def read_steps(log):
-    if not os.path.isfile(log):
-        raise MeasureError(f"missing log {log}")
     steps = []
-    with open(log) as handle:
-        for line in handle:
-            match = STEP.match(line.strip())
-            if match:
-                steps.append((int(match.group(1)), float(match.group(2)), int(match.group(3))))
+    for line in text_lines(log, "log"):
+        match = STEP.match(line.strip())
+        if match:
+            steps.append((int(match.group(1)), float(match.group(2)), int(match.group(3))))
     if not steps:
         raise MeasureError(f"{log}: no bisection steps")
     numbers = [step for step, _, _ in steps]

@@ -228,13 +228,19 @@ def control(maximum_step=None):
     ]
 
 
+def pattern_start(title, pattern, clock):
+    """Supplies, clock, reset and the request inputs of a pattern bench."""
+    stop = FIRST_EDGE + len(pattern) + 1
+    lines = common_sources(title, stop, clock)
+    lines += [".csparam tstop_value={tstop}", ""]
+    lines += stimulus(pattern, clock)
+    return lines
+
+
 def march():
     pattern = march_pattern()
     clock = Clock()
-    stop = FIRST_EDGE + len(pattern) + 1
-    lines = common_sources("honbit march: checkerboard to the core with the sequencer in Icarus", stop, clock)
-    lines += [".csparam tstop_value={tstop}", ""]
-    lines += stimulus(pattern, clock)
+    lines = pattern_start("honbit march: checkerboard to the core with the sequencer in Icarus", pattern, clock)
     lines += [
         "",
         "* sequencer: RTL in Icarus; clock and reset as thresholds at half the supply",
@@ -290,10 +296,7 @@ def dout_loads():
 
 
 def macro_bench(title, pattern, clock, extra):
-    stop = FIRST_EDGE + len(pattern) + 1
-    lines = common_sources(title, stop, clock)
-    lines += [".csparam tstop_value={tstop}", ""]
-    lines += stimulus(pattern, clock)
+    lines = pattern_start(title, pattern, clock)
     lines += [
         "",
         "xdut clk rst_n en we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
@@ -484,9 +487,7 @@ def read():
     pattern = read_pattern()
     clock = Clock()
     stop = FIRST_EDGE + len(pattern) + 1
-    lines = common_sources("honbit read: sequencer, timer and the critical column 15 with its sense amplifier", stop, clock)
-    lines += [".csparam tstop_value={tstop}", ""]
-    lines += stimulus(pattern, clock)
+    lines = pattern_start("honbit read: sequencer, timer and the critical column 15 with its sense amplifier", pattern, clock)
     lines += [
         "",
         "xseq clk rst_n en we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
@@ -573,10 +574,9 @@ def read():
 
 
 def standby():
-    """The macro idle after reset and two idle edges, with the clock stopped and the array settled."""
+    """The macro idle after reset and four idle edges, with the clock stopped and the array settled."""
     clock = Clock()
     lines = macro_bench("honbit standby: whole macro idle, sequencer as transistors", [], clock, [])
-    stop = FIRST_EDGE + 1
     lines += [
         "",
         "* supply currents of the settled macro, after 2 us of idle",
