@@ -41,26 +41,6 @@ rdata1 vss_src wdata1 500
 rdata2 level_src wdata2 500
 rdata3 vss_src wdata3 500
 
-* wire loads of the register outputs and the clock, which also keep these
-* resistor-fed nodes from stalling the gear steps at the default tolerance
-xwire1 wl_level 0 cparasitic c=5f
-xwire2 wwl_level 0 cparasitic c=5f
-xwire3 rwl_level 0 cparasitic c=5f
-xwire4 rgnd_level 0 cparasitic c=5f
-xwire5 pre_level 0 cparasitic c=5f
-xwire6 sae_level 0 cparasitic c=5f
-xwire7 done 0 cparasitic c=5f
-xwire8 row_sel 0 cparasitic c=5f
-xwire9 word_sel0 0 cparasitic c=5f
-xwire10 word_sel1 0 cparasitic c=5f
-xwire11 word_sel2 0 cparasitic c=5f
-xwire12 word_sel3 0 cparasitic c=5f
-xwire13 wdata0 0 cparasitic c=5f
-xwire14 wdata1 0 cparasitic c=5f
-xwire15 wdata2 0 cparasitic c=5f
-xwire16 wdata3 0 cparasitic c=5f
-xwire17 clk 0 cparasitic c=5f
-
 xtimer clk wl_level wwl_level rwl_level rgnd_level pre_level sae_level done done done done
 + wlen rwlen rgnden wwlen rel relw saen vdd 0 honbit_timer
 xrow row_sel wlen rwlen wl rwl vdd vwl 0 honbit_rowdrv
