@@ -119,12 +119,12 @@ xloadb15 blb15 0 cparasitic c=15f
 * flip counts only when every written cell holds its new data after the access
 .control
 set num_threads=1
-* the search starts at 70% of the supply for a finer step in fewer runs; a cell
-* that writes even there is reported at that bound, which can only understate it
-let low = 0.7 * supply_value
+* the search starts at 40% of the supply for a finer step; a cell that writes even
+* there is reported at that bound, which can only understate it
+let low = 0.4 * supply_value
 let high = supply_value
 let step = 0
-while step < 5
+while step < 6
   if step = 0
     let level = high
   else
