@@ -150,3 +150,16 @@ which brings that difference to 0.4 mV. The gates after the latch were given
 longer PMOS and the clocked tail was stacked, which took the leakage from
 24 nA to 8 nA per amplifier (ff, 0.75 V, 85 C, designer's deck). A read of 1
 at ss_cold got slower, from 2.2 to 2.7 ns between ``sae`` and ``dout``.
+
+Mismatch samples that stop at the default tolerance
+---------------------------------------------------
+
+In the full run at reltol 1e-3, 3 of 150 ``wtp`` samples and 2 of 150
+``halfsel`` samples stopped with "timestep too small" on a resistor-fed level
+node of the bench (``wl_level``, ``wwl_level``). The same decks rerun with the
+project's 1e-4 finished, and so did the failing decks with 5 fF wire loads on
+those nodes or with ``rshunt``. The wire loads were then run on all 30
+``halfsel`` samples at ss_cold and 6 of them stopped on ``row_sel_a`` instead,
+so they were not kept. Gear at 1e-4 doubles the time of both benches, which
+the CI time cannot take yet. Both rows stand open until the samples run
+through.

@@ -152,3 +152,55 @@ Findings
 The wide-line spacing and latch-up rules (LU.b, M1.e, M1.f, Mn.e, Mn.f) are in
 the kit's KLayout deck, which the sign-off's DRC runs whole. No layout exists
 yet, so nothing was checked against them.
+
+CPU time of the benches
+-----------------------
+
+Seconds of one core per run in the last full ``signoff run`` on this project's
+8-core machine (103 minutes of wall time, 758 CPU-minutes in all), schematics
+throughout. Each ngspice run uses one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds per run
+     - CPU-minutes
+   * - ``march``
+     - 6 (tt at 1.2 V; every corner at 0.75 V)
+     - 4316 to 4933
+     - about 470
+   * - ``access``
+     - 6 (every corner; tt at 0.6 V)
+     - 381 to 687
+     - 59
+   * - ``read``
+     - 7
+     - 112 to 146
+     - 15
+   * - ``wtp``
+     - 150 (30 samples at every corner)
+     - about 64
+     - 161
+   * - ``halfsel``
+     - 150 (30 samples at every corner)
+     - about 24
+     - 60
+   * - ``hold``
+     - 150 (30 samples at every corner)
+     - under 1
+     - 1
+   * - ``clkhigh``
+     - 2 (fs_hot and sf_cold at 85 C)
+     - 548 and 597
+     - 19
+   * - ``standby``
+     - 1 (ff_hot, 0.75 V, 85 C)
+     - 138
+     - 2
+
+The plan allowed 12 CPU-minutes for one ``march`` run and 180 for the whole CI.
+Each ``march`` run takes about 80, because every time point evaluates about
+5,000 PSP devices (about 25 ms) and an access takes some 600 time points. This
+is listed in ``signoff/pending``.

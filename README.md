@@ -49,14 +49,36 @@ levels.
 
 ## Results
 
-Each figure names the bench and the run that made it. All figures so far come
-from schematics with estimated wire loads; nothing is drawn or extracted yet.
-`signoff run signoff/honbit.toml` prints the whole table at every corner; the
-rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the last full `signoff run signoff/honbit.toml`
+on a clean clone, on schematics with estimated wire loads; nothing is drawn or
+extracted yet. Rows that name an extracted cell or column therefore stand open
+even where the schematic meets them. `signoff/pending` lists every open row
+with its reason.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| `march.errors`, tt, 1.2 V | 0 | see below | `signoff sim ... march --corner tt`, schematic |
+| Row | Figure | Limit | Result (schematic) | State |
+|---|---|---|---|---|
+| `function_typical` | `march.errors`, tt, 1.2 V | 0 | 0 | met |
+| `function_corners` | `access.errors`, every corner | 0 | 0 at all five | met |
+| `function_low_supply` | `march.errors`, every corner, 0.75 V | 0 | 0 at all five | met on the schematic; the extracted column is open |
+| `write_trip_point` | `wtp.wtp_mv`, mean - 3 sigma | at least 100 mV | 132 (sf_cold) to 165 (ff_hot) from the samples that ran; 3 of 150 samples stopped | open |
+| `hold_snm` | `hold.hsnm_mv`, mean - 3 sigma | at least 70 mV | 260 (ff_hot) to 319 (ss_cold) | met on the schematic |
+| `half_select_disturb` | `halfsel.disturb_pct` | at most 20% | 7.5% (ff_hot) from the samples that ran; 2 of 150 stopped | open |
+| `read_access` | `read.read_ns`, ss_cold | at most 15 ns | 17.4 | open |
+| `standby_leakage` | `standby.leak_na`, ff_hot, 0.75 V | at most 512 nA | 1214 (vdd 694, vddd 521) | open |
+| `read_energy` | `march.read_energy_pj`, tt, 0.75 V | at most 1.5 pJ | 1.51 | open |
+| `write_energy` | `march.write_energy_pj`, tt, 0.75 V | at most 1.5 pJ | 0.83 | met |
+| `read_access_1v2` (stretch) | `read.read_ns`, tt, 1.2 V | at most 4 ns | 2.32 | met |
+| `function_0v6` (stretch) | `access.errors`, tt, 0.6 V | 0 | not measured: the separation measure `no_row_row` found no edge, so the run gave no value | printed |
+| `clock_held_high` | `clkhigh.errors`, fs_hot and sf_cold at 85 C | 0 | 0 | met |
+| `phase_nonoverlap` | `access.nonoverlap_ps` | at least 150 ps | 161 (ff_hot) | met |
+| `sense_margin` | `read.sense_margin_ps` | at least 100 ps | 1426 (ff_hot) | met |
+| `sense_swing` | `read.swing_mv` | at least 90 mV | 46 (sf_cold), 106 (tt) | open |
+
+The model, the sequencer's bench, reset test and flow, the layout and the
+planted faults are not built yet and stand open. The whole CI takes about
+100 minutes of wall time and 760 CPU-minutes on 8 cores, most of it in the six
+whole-macro `march` runs (about 80 minutes of one core each); the CPU time of
+every bench is in the design review.
 
 ## Tools
 
