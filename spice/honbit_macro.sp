@@ -15,5 +15,5 @@ xcore clk
 + wl wwl rwl rgnd pre sae vref dout0 dout1 dout2 dout3 vdd vss honbit_core
 
 * vref decoupling against the kickback of four sense amplifiers firing together
-xcref vref vss cap_cmim w=11.5u l=11.5u m=1
+xcref vref vss cap_cmim w=11.5u l=11.5u
 .ends
