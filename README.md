@@ -96,7 +96,7 @@ SG13G2 kit under `$PDK_ROOT`.
 
 `make sim` builds the cells and the sequencer and runs the checkerboard march
 on the whole macro at the typical corner and 1.2 V, then prints what every read
-returned against what was written.
+returned against what was written. The run takes about 80 minutes of one core.
 
 `make test` builds everything, runs the unit tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. `.ci/run` installs
