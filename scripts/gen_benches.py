@@ -278,17 +278,19 @@ def march():
         "xcref vref 0 cap_cmim w=11.5u l=11.5u m=1",
     ]
     lines += dout_loads()
-    lines += [
-        "",
-        ".include spice/honbit_tile4x4.sp",
-        ".include spice/honbit_array.sp",
-        ".include spice/honbit_columns.sp",
-        ".include spice/honbit_core.sp",
-    ]
+    lines += [""] + CORE_INCLUDES
     lines += initial_conditions("xcore.")
     lines += measures(pattern, "xcore.", "dout", clock)
     lines += control()
     return "\n".join(lines) + "\n"
+
+
+CORE_INCLUDES = [
+    ".include spice/honbit_tile4x4.sp",
+    ".include spice/honbit_array.sp",
+    ".include spice/honbit_columns.sp",
+    ".include spice/honbit_core.sp",
+]
 
 
 def dout_loads():
@@ -303,12 +305,7 @@ def macro_bench(title, pattern, clock, extra):
         "+ dout0 dout1 dout2 dout3 vref vdd vddd 0 honbit_macro",
     ]
     lines += dout_loads()
-    lines += [
-        "",
-        ".include spice/honbit_tile4x4.sp",
-        ".include spice/honbit_array.sp",
-        ".include spice/honbit_columns.sp",
-        ".include spice/honbit_core.sp",
+    lines += [""] + CORE_INCLUDES + [
         ".include spice/honbit_macro.sp",
         ".include build/seq/honbit_seq.spice",
     ]
