@@ -4,92 +4,149 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up enable} 0 -1300 0 0 0.3 0.3 {}
-T {nand pull-up, on when idle} 60 -1120 0 0 0.2 0.2 {}
-T {nand pull-up, on when idle} 360 -1120 0 0 0.2 0.2 {}
-T {stacked, off when idle} 60 -870 0 0 0.2 0.2 {}
-T {stacked, off when idle} 60 -670 0 0 0.2 0.2 {}
-T {data inverter} 1200 -1300 0 0 0.3 0.3 {}
-T {long L against leakage, data is early} 1260 -1120 0 0 0.2 0.2 {}
-T {least leaking width, data is early} 1260 -870 0 0 0.2 0.2 {}
-T {pull-up, shared head} 0 -500 0 0 0.3 0.3 {}
-T {off when idle, bitlines at VDD so no leakage} 60 -320 0 0 0.2 0.2 {}
-T {drives BL high for wdata 1} 60 -70 0 0 0.2 0.2 {}
-T {drives BLB high for wdata 0} 460 -70 0 0 0.2 0.2 {}
-T {pull-down, shared foot} 0 200 0 0 0.3 0.3 {}
-T {pulls BL low for wdata 0} 60 380 0 0 0.2 0.2 {}
-T {pulls BLB low for wdata 1} 460 380 0 0 0.2 0.2 {}
-T {column select, stacked under the data pair} 60 630 0 0 0.2 0.2 {}
-T {strobe, switches the 35 fF line directly} 60 880 0 0 0.2 0.2 {}
-C {ipin.sym} -200 -1000 0 0 {name=p1 lab=wdata}
-C {ipin.sym} -200 -970 0 0 {name=p2 lab=word_sel}
-C {ipin.sym} -200 -940 0 0 {name=p3 lab=wen}
-C {iopin.sym} -200 -910 0 0 {name=p4 lab=BL}
-C {iopin.sym} -200 -880 0 0 {name=p5 lab=BLB}
-C {iopin.sym} -200 -850 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -200 -820 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1100 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -1130 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -1100 0 0 {name=l2 lab=word_sel}
-C {lab_pin.sym} 20 -1070 0 1 {name=l3 lab=enb}
-C {lab_pin.sym} 20 -1100 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -1130 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 -1100 0 0 {name=l6 lab=wen}
-C {lab_pin.sym} 320 -1070 0 1 {name=l7 lab=enb}
-C {lab_pin.sym} 320 -1100 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -850 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -880 0 1 {name=l9 lab=enb}
-C {lab_pin.sym} -20 -850 0 0 {name=l10 lab=word_sel}
-C {lab_pin.sym} 20 -820 0 1 {name=l11 lab=enn}
-C {lab_pin.sym} 20 -850 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -680 0 1 {name=l13 lab=enn}
-C {lab_pin.sym} -20 -650 0 0 {name=l14 lab=wen}
-C {lab_pin.sym} 20 -620 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 -650 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1100 0 0 {name=M5 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -1130 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1180 -1100 0 0 {name=l18 lab=wdata}
-C {lab_pin.sym} 1220 -1070 0 1 {name=l19 lab=wdatab}
-C {lab_pin.sym} 1220 -1100 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -850 0 0 {name=M6 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -880 0 1 {name=l21 lab=wdatab}
-C {lab_pin.sym} 1180 -850 0 0 {name=l22 lab=wdata}
-C {lab_pin.sym} 1220 -820 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1220 -850 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l26 lab=enb}
-C {lab_pin.sym} 20 -270 0 1 {name=l27 lab=head}
-C {lab_pin.sym} 20 -300 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -80 0 1 {name=l29 lab=head}
-C {lab_pin.sym} -20 -50 0 0 {name=l30 lab=wdatab}
-C {lab_pin.sym} 20 -20 0 1 {name=l31 lab=BL}
-C {lab_pin.sym} 20 -50 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -50 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -80 0 1 {name=l33 lab=head}
-C {lab_pin.sym} 380 -50 0 0 {name=l34 lab=wdata}
-C {lab_pin.sym} 420 -20 0 1 {name=l35 lab=BLB}
-C {lab_pin.sym} 420 -50 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M10 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l37 lab=BL}
-C {lab_pin.sym} -20 400 0 0 {name=l38 lab=wdatab}
-C {lab_pin.sym} 20 430 0 1 {name=l39 lab=foot}
-C {lab_pin.sym} 20 400 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M11 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l41 lab=BLB}
-C {lab_pin.sym} 380 400 0 0 {name=l42 lab=wdata}
-C {lab_pin.sym} 420 430 0 1 {name=l43 lab=foot}
-C {lab_pin.sym} 420 400 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M12 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 620 0 1 {name=l45 lab=foot}
-C {lab_pin.sym} -20 650 0 0 {name=l46 lab=word_sel}
-C {lab_pin.sym} 20 680 0 1 {name=l47 lab=footw}
-C {lab_pin.sym} 20 650 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M13 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l49 lab=footw}
-C {lab_pin.sym} -20 900 0 0 {name=l50 lab=wen}
-C {lab_pin.sym} 20 930 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 20 900 0 1 {name=l52 lab=VSS}
+T {pull-up enable} 80 -1080 0 0 0.3 0.3 {}
+T {data inverter} 420 -1080 0 0 0.3 0.3 {}
+T {bitline drivers} 760 -1080 0 0 0.3 0.3 {}
+T {on in standby} -160 -1010 0 0 0.2 0.2 {}
+T {stacked, off in standby; the high
+bitline is already at VDD, so enb
+may be slow} 50 -590 0 0 0.2 0.2 {}
+T {wdata settles at the clock edge,
+long before the line phase: three
+narrow devices in series leak least} 540 -500 0 0 0.2 0.2 {}
+T {L=0.5u, off when wdata is 1} 500 -960 0 0 0.2 0.2 {}
+T {shared head: off in standby with
+both bitlines at VDD, so it leaks nothing} 760 -975 0 0 0.2 0.2 {}
+T {hold the high bitline
+once the precharge is off} 1060 -790 0 0 0.2 0.2 {}
+T {pull the low bitline: 2u in a stack of three,
+since 1u cost 14 mV of write trip point} 1060 -630 0 0 0.2 0.2 {}
+T {column select and strobe under the data pair:
+two off devices in series in standby} 990 -470 0 0 0.2 0.2 {}
+N -200 -1000 1000 -1000 {lab=VDD}
+N 120 -930 120 -1000 {lab=VDD}
+N 280 -930 280 -1000 {lab=VDD}
+N 120 -900 150 -900 {lab=VDD}
+N 150 -900 150 -1000 {lab=VDD}
+N 280 -900 310 -900 {lab=VDD}
+N 310 -900 310 -1000 {lab=VDD}
+N 120 -870 120 -840 {lab=enb}
+N 280 -870 280 -840 {lab=enb}
+N 120 -840 280 -840 {lab=enb}
+N 280 -790 280 -840 {lab=enb}
+N 280 -840 360 -840 {lab=enb}
+N 360 -840 360 -1040 {lab=enb}
+N 360 -1040 660 -1040 {lab=enb}
+N 660 -1040 660 -900 {lab=enb}
+N 660 -900 680 -900 {lab=enb}
+N -200 -760 40 -760 {lab=word_sel}
+N 40 -900 40 -760 {lab=word_sel}
+N 40 -900 80 -900 {lab=word_sel}
+N 40 -760 240 -760 {lab=word_sel}
+N -200 -640 200 -640 {lab=wen}
+N 200 -900 200 -640 {lab=wen}
+N 200 -900 240 -900 {lab=wen}
+N 200 -640 240 -640 {lab=wen}
+N 280 -730 280 -670 {lab=enn}
+N 280 -760 310 -760 {lab=VSS}
+N 280 -640 310 -640 {lab=VSS}
+N 280 -610 280 -100 {lab=VSS}
+N 310 -760 310 -640 {lab=VSS}
+N 310 -640 310 -100 {lab=VSS}
+N -200 -400 400 -400 {lab=wdata}
+N 400 -900 400 -400 {lab=wdata}
+N 400 -900 430 -900 {lab=wdata}
+N 400 -760 430 -760 {lab=wdata}
+N 400 -640 430 -640 {lab=wdata}
+N 400 -520 430 -520 {lab=wdata}
+N 470 -930 470 -1000 {lab=VDD}
+N 470 -900 500 -900 {lab=VDD}
+N 500 -900 500 -1000 {lab=VDD}
+N 470 -870 470 -840 {lab=wdatab}
+N 470 -840 470 -790 {lab=wdatab}
+N 470 -840 520 -840 {lab=wdatab}
+N 470 -730 470 -670 {lab=#net1}
+N 470 -610 470 -550 {lab=#net2}
+N 470 -490 470 -100 {lab=VSS}
+N 470 -760 500 -760 {lab=VSS}
+N 470 -640 500 -640 {lab=VSS}
+N 470 -520 500 -520 {lab=VSS}
+N 500 -760 500 -640 {lab=VSS}
+N 500 -640 500 -520 {lab=VSS}
+N 500 -520 500 -100 {lab=VSS}
+N 720 -930 720 -1000 {lab=VDD}
+N 720 -900 750 -900 {lab=VDD}
+N 750 -900 750 -1000 {lab=VDD}
+N 720 -870 720 -840 {lab=head}
+N 720 -840 820 -840 {lab=head}
+N 820 -840 980 -840 {lab=head}
+N 820 -840 820 -790 {lab=head}
+N 980 -840 980 -790 {lab=head}
+N 820 -730 820 -680 {lab=BL}
+N 820 -680 820 -630 {lab=BL}
+N 820 -680 860 -680 {lab=BL}
+N 980 -730 980 -680 {lab=BLB}
+N 980 -680 980 -630 {lab=BLB}
+N 980 -680 1020 -680 {lab=BLB}
+N 820 -760 850 -760 {lab=VDD}
+N 980 -760 1010 -760 {lab=VDD}
+N 820 -600 850 -600 {lab=VSS}
+N 980 -600 1010 -600 {lab=VSS}
+N 820 -570 820 -540 {lab=foot}
+N 980 -570 980 -540 {lab=foot}
+N 820 -540 900 -540 {lab=foot}
+N 900 -540 980 -540 {lab=foot}
+N 900 -540 900 -490 {lab=foot}
+N 900 -430 900 -370 {lab=footw}
+N 900 -310 900 -100 {lab=VSS}
+N 900 -460 930 -460 {lab=VSS}
+N 900 -340 930 -340 {lab=VSS}
+N 930 -460 930 -340 {lab=VSS}
+N 930 -340 930 -100 {lab=VSS}
+N 840 -460 860 -460 {lab=word_sel}
+N 840 -340 860 -340 {lab=wen}
+N -200 -100 1000 -100 {lab=VSS}
+N 1100 -900 1160 -900 {lab=BL}
+N 1100 -860 1160 -860 {lab=BLB}
+C {ipin.sym} -200 -400 0 0 {name=p1 lab=wdata}
+C {ipin.sym} -200 -760 0 0 {name=p2 lab=word_sel}
+C {ipin.sym} -200 -640 0 0 {name=p3 lab=wen}
+C {iopin.sym} 1160 -900 0 0 {name=p4 lab=BL}
+C {iopin.sym} 1160 -860 0 0 {name=p5 lab=BLB}
+C {iopin.sym} -200 -1000 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -200 -100 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -900 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -760 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -640 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -900 0 0 {name=M5 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -760 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -640 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -520 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -900 0 0 {name=M9 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -760 0 0 {name=M10 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -760 0 0 {name=M11 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=M12 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -600 0 0 {name=M13 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -460 0 0 {name=M14 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -340 0 0 {name=M15 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -840 0 1 {name=l1 lab=wdatab}
+C {lab_pin.sym} 780 -760 0 0 {name=l2 lab=wdatab}
+C {lab_pin.sym} 780 -600 0 0 {name=l3 lab=wdatab}
+C {lab_pin.sym} 940 -760 0 0 {name=l4 lab=wdata}
+C {lab_pin.sym} 940 -600 0 0 {name=l5 lab=wdata}
+C {lab_pin.sym} 860 -680 0 1 {name=l6 lab=BL}
+C {lab_pin.sym} 1020 -680 0 1 {name=l7 lab=BLB}
+C {lab_pin.sym} 1100 -900 0 0 {name=l8 lab=BL}
+C {lab_pin.sym} 1100 -860 0 0 {name=l9 lab=BLB}
+C {lab_pin.sym} 850 -760 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 1010 -760 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 850 -600 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 1010 -600 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 840 -460 0 0 {name=l14 lab=word_sel}
+C {lab_pin.sym} 840 -340 0 0 {name=l15 lab=wen}
+C {lab_wire.sym} 330 -840 0 0 {name=l16 lab=enb}
+C {lab_wire.sym} 280 -700 0 0 {name=l17 lab=enn}
+C {lab_wire.sym} 770 -840 0 0 {name=l18 lab=head}
+C {lab_wire.sym} 860 -540 0 0 {name=l19 lab=foot}
+C {lab_wire.sym} 900 -400 0 0 {name=l20 lab=footw}

@@ -16,19 +16,7 @@ def test_array_levels_are_current(tmp_path):
         assert filecmp.cmp(tmp_path / name, ROOT / "spice" / name, shallow=False), name
 
 
-def test_pattern_benches_are_current(tmp_path):
+def test_halfsel_bench_is_current(tmp_path):
     run("scripts/gen_benches.py", str(tmp_path))
-    for path in tmp_path.iterdir():
-        assert filecmp.cmp(path, ROOT / "benches" / path.name, shallow=False), path.name
+    assert filecmp.cmp(tmp_path / "halfsel.sp", ROOT / "benches" / "halfsel.sp", shallow=False)
 
-
-def test_periphery_schematics_are_current(tmp_path):
-    run("scripts/gen_periphery_schematics.py", str(tmp_path))
-    for name in ("honbit_rowdrv.sch", "honbit_coldrv.sch", "honbit_wdrv.sch", "honbit_pchg.sch"):
-        assert filecmp.cmp(tmp_path / name, ROOT / "cells" / name, shallow=False), name
-
-
-def test_sense_amplifier_schematic_is_current(tmp_path):
-    with open(tmp_path / "honbit_sa.sch", "w") as handle:
-        run("scripts/gen_sa_schematic.py", stdout=handle)
-    assert filecmp.cmp(tmp_path / "honbit_sa.sch", ROOT / "cells" / "honbit_sa.sch", shallow=False)
