@@ -4,29 +4,72 @@ export PDK_ROOT
 
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
-GENERATED := spice/honbit_tile4x4.sp spice/honbit_array.sp benches/march.sp benches/access.sp
 
-.PHONY: all cells seq sim test unit signoff pending clean
+.PHONY: all cells seq benches layout sim test unit signoff pending crossings clean
 
-all: cells seq
+all: cells seq benches layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
 build/cells/%.spice: cells/%.sch scripts/xschem_netlist.sh
 	scripts/xschem_netlist.sh $< $@
 
-seq: build/seq/honbit_seq.spice build/seq/honbit_seq.vvp
+seq: build/seq/honbit_seq.spice
 
 build/seq/honbit_seq.spice: rtl/honbit_seq.sv scripts/synth_seq.sh
 	scripts/synth_seq.sh build/seq
 
-build/seq/honbit_seq.vvp: rtl/honbit_seq.sv scripts/build_seq_vvp.sh
-	scripts/build_seq_vvp.sh build/seq
+# drawn bit cell and tile
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/honbit_tile4x4.gds
+
+build/layout/honbit_tile4x4.gds: layout/honbit_tile4x4.tcl layout/honbit_cell12t.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/honbit_tile4x4.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/honbit_cell12t.gds && test -s $@
+
+doc/honbit_tile4x4.png: build/layout/honbit_tile4x4.gds layout/honbit_png.py
+	klayout -zz -r layout/honbit_png.py -rd gds=$< -rd png=$@
+
+# the tester that plays an access list, and each pattern bench's starting contents and measures
+CHECKS := march access clkhigh standby
+
+benches: build/benches/honbit_tester.vvp build/benches/honbit_march_logic.vvp $(CHECKS:%=build/benches/%_checks.sp) \
+  build/benches/leakage_checks.sp
+
+build/benches/honbit_tester.vvp: benches/honbit_tester.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/benches/honbit_march_logic.vvp: benches/honbit_march_logic.sv benches/honbit_tester.sv rtl/honbit_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s honbit_march_logic -o $@ $^
+
+build/benches/%_checks.sp: tests/cases/%.vec scripts/gen_checks.py
+	@mkdir -p $(@D)
+	python3 scripts/gen_checks.py $< $(CORE_$*) $(HELD_$*) >$@
+
+# the block leakage bench holds the standby contents in a bare core
+build/benches/leakage_checks.sp: tests/cases/standby.vec scripts/gen_checks.py
+	@mkdir -p $(@D)
+	python3 scripts/gen_checks.py $< xcore. >$@
+
+CORE_march := xcore.
+CORE_access := xdut.xcore.
+CORE_clkhigh := xdut.xcore.
+CORE_standby := xdut.xcore.
+HELD_clkhigh := --held 3 4 5
 
 # the typical-corner march, with what it wrote and read
 sim: all
 	signoff sim signoff/honbit.toml march --corner tt --at vdd=1.2 --out build/sim
-	python3 -m honbit.march --report build/sim/spec/march/tt_vdd_1.2/run.log benches/march.sp
+	python3 -m honbit.march --report build/sim/spec/march/tt_vdd_1.2
+
+# single runs at the crossings of the ranges, outside CI; results in doc/crossings.rst
+crossings: all
+	python3 scripts/run_crossings.py
 
 unit:
 	python3 -m pytest -q tests

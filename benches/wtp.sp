@@ -1,49 +1,66 @@
 * honbit write trip point: one row of 16 cells with its real drivers, word 0 written under a swept WL
 
-* the last stage of the WL driver runs from vwl, so WL rises only to the level under
-* test while the access timer sets the write pulse of the corner
-.option reltol=1e-3
+* every node gets 1 Tohm to ground: the M8/M10 nodes of idle cells and the timer's gated
+* header have no DC path, and without one the operating point of the kit's OSDI models
+* can run into NaN; a 0.25 fF node loses 0.02% of its charge in 40 ns
+.option rshunt=1e12
 
-.param vwl_level={vdd}
-* the edge waits for the timer's replicas to precharge after the uic start
-.param tclk={vdd > 1.0 ? 5n : 15n}
-.param tcheck={vdd > 1.0 ? tclk+10n : tclk+40n}
+.param tclk=5n
+.param tcheck={vdd > 1.0 ? tclk+15n : tclk+45n}
 .csparam tcheck_value={tcheck}
 .csparam supply_value={vdd}
 
 * supplies
 vvdd vdd 0 {vdd}
-vvwl vwl 0 {vwl_level}
 
-* one write access: the register levels settle, then one clock edge
+* the last stage of the WL driver runs from vwl, so WL rises only to the level under
+* test while the access timer sets the write pulse of the corner
+vvwl vwl 0 {vdd}
+vvss vss_src 0 0
+
+* one write access: reset, the request, then one clock edge
+vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+rrst rst_src reset 500
+vrequest request_src 0 pwl(0 0 0.9n 0 1n {vdd})
+rrequest request_src request 500
 vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd})
 rclk clk_src clk 200
-vlevel level_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
-rlevel1 level_src wl_level 500
-rlevel2 level_src wwl_level 500
-rlevel3 level_src row_sel 500
-rlevel4 level_src word_sel0 500
-vidle idle_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-rpre idle_src pre_level 500
-rrgnd rgnd_src rgnd_level 500
-vrgnd rgnd_src 0 {vdd}
-rrwl vss_src rwl_level 500
-rsae vss_src sae_level 500
+
+* idle selects and the read levels of a write
 rsel1 vss_src word_sel1 500
 rsel2 vss_src word_sel2 500
 rsel3 vss_src word_sel3 500
-rdone vss_src done 500
-vvss vss_src 0 0
+rrwl vss_src rwl_level 500
+rrgnd rgnd_src rgnd_level 500
+vrgnd rgnd_src 0 {vdd}
 
 * write data 0101: bits 0 and 2 written to 1, bits 1 and 3 to 0
-rdata0 level_src wdata0 500
+rdata0 request_src wdata0 500
 rdata1 vss_src wdata1 500
-rdata2 level_src wdata2 500
+rdata2 request_src wdata2 500
 rdata3 vss_src wdata3 500
 
-xtimer clk wl_level wwl_level rwl_level rgnd_level pre_level sae_level done done done done
-+ wlen rwlen rgnden wwlen rel relw saen vdd 0 honbit_timer
+* the sequencer's access register and output gates, the same kit cells as in its netlist:
+* start is set at the edge and cleared by reset or by the timer's done, and the
+* selects, WL, WWL and the precharge follow it
+xstart start clk request clear_n vdd 0 sg13g2_dfrbpq_1
+xclear clear_n done reset vdd 0 sg13g2_nor2_1
+xpre pre start vdd 0 sg13g2_inv_1
+xwwl wwl_level start vdd 0 sg13g2_buf_1
+xwl wl_level start request vdd 0 sg13g2_and2_1
+xrowsel row_sel start request vdd 0 sg13g2_and2_1
+xwordsel word_sel0 start request vdd 0 sg13g2_and2_1
+
+xtimer start wl_level wwl_level rwl_level rgnd_level pre rwl_level vss_src vss_src vss_src vss_src
++ wlen rwlen rgnden wwlen rel relw saen done vdd 0 honbit_timer
 xrow row_sel wlen rwlen wl rwl vdd vwl 0 honbit_rowdrv
+
+* input stages of the other 15 row drivers, idle, on wlen and rwlen: each strobe sees
+* 15 PMOS of 1 um with source and drain at VDD and 15 NMOS of 1.2 um
+xwlenp vdd wlen vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
+xwlenn 0 wlen 0 0 sg13_lv_nmos w=18u l=0.13u ng=15
+xrwlenp vdd rwlen vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
+xrwlenn 0 rwlen 0 0 sg13_lv_nmos w=18u l=0.13u ng=15
 
 * the row, word w in columns w, w+4, w+8, w+12
 xc0 bl0 blb0 wl wwl0 rwl rgnd0 q0 qb0 vdd 0 honbit_cell12t
@@ -115,36 +132,48 @@ xloadb15 blb15 0 cparasitic c=15f
 
 .include spice/honbit_columns.sp
 
-* bisection of the WL level: each step is a fresh write of a fresh cell, and a
-* flip counts only when every written cell holds its new data after the access
+* bisection of the WL level: each step is a fresh write from the operating point, and
+* counts as written when every written cell holds its new data once the access has
+* ended; a step whose access has not ended by tcheck is no measurement
 .control
 set num_threads=1
-* the search starts at 40% of the supply for a finer step; a cell that writes even
-* there is reported at that bound, which can only understate it
+save v(q0) v(q4) v(q8) v(q12) v(start) v(wwl0) v(rel)
+* the search runs between 40% of the supply and the supply, and a write at full WL is
+* tried only when no step of the search wrote; a cell that writes even at the lowest
+* step is reported at that step, which can only understate it
 let low = 0.4 * supply_value
 let high = supply_value
-let step = 0
-while step < 6
-  if step = 0
-    let level = high
-  else
+let writes = 0
+let step = 1
+while step < 7
+  if step < 6
     let level = (low + high) / 2
+  else
+    let level = supply_value
   end
-  alterparam vwl_level = $&level
-  reset
-  tran 1n $&tcheck_value uic
-  meas tran q0 find v(q0) at=$&tcheck_value
-  meas tran q4 find v(q4) at=$&tcheck_value
-  meas tran q8 find v(q8) at=$&tcheck_value
-  meas tran q12 find v(q12) at=$&tcheck_value
-  let written = 0
-  if (q0 > supply_value / 2) & (q4 < supply_value / 2) & (q8 > supply_value / 2) & (q12 < supply_value / 2)
-    let written = 1
-  end
-  echo "wtp step $&step level $&level written $&written"
-  if step > 0
+  if (step < 6) | (writes = 0)
+    alter vvwl dc = $&level
+    tran 1n $&tcheck_value
+    meas tran q0 find v(q0) at=$&tcheck_value
+    meas tran q4 find v(q4) at=$&tcheck_value
+    meas tran q8 find v(q8) at=$&tcheck_value
+    meas tran q12 find v(q12) at=$&tcheck_value
+    meas tran start_high max v(start)
+    meas tran start_end find v(start) at=$&tcheck_value
+    meas tran wwl_end find v(wwl0) at=$&tcheck_value
+    meas tran rel_end find v(rel) at=$&tcheck_value
+    let ended = 0
+    if (start_high > supply_value / 2) & (start_end < supply_value / 2) & (wwl_end < supply_value / 2) & (rel_end < supply_value / 2)
+      let ended = 1
+    end
+    let written = 0
+    if (q0 > supply_value / 2) & (q4 < supply_value / 2) & (q8 > supply_value / 2) & (q12 < supply_value / 2)
+      let written = 1
+    end
+    echo "wtp step $&step level $&level written $&written ended $&ended"
     if written = 1
       let high = level
+      let writes = writes + 1
     else
       let low = level
     end

@@ -163,3 +163,109 @@ those nodes or with ``rshunt``. The wire loads were then run on all 30
 so they were not kept. Gear at 1e-4 doubles the time of both benches, which
 the CI time cannot take yet. Both rows stand open until the samples run
 through.
+
+Whole-macro run cost
+--------------------
+
+The first whole-macro march took about 80 minutes of one core. A run of the first
+six accesses at tt and 1.2 V was profiled with ``.option acct`` (designer's deck,
+schematic): 803 time points and 5565 Newton iterations, 28 ms of device evaluation
+for each iteration, so about 7 iterations a time point. Every clock edge cost about
+21 time points even with no request, because the clock entered the timer's
+five-buffer start delay and pulse generator; an access cost about 80. With
+``set xtrtol=7``, KLU and ``.save`` of only the measured vectors, the same six
+accesses took 186 s with trapezoidal integration and 163 s with gear at the same
+tolerance on three of them. Trapezoidal integration stopped at ss_cold with
+"timestep too small" on ``vref`` after four accesses, so the pattern benches keep
+gear. The clock now reaches only the sequencer, and the timer starts from the
+sequencer's access register.
+
+Two Icarus runs in one ngspice
+------------------------------
+
+With the access-list tester and the sequencer as two ``d_cosim`` instances of
+Icarus, ngspice stopped with a segmentation fault after "This VVP simulation has
+already run and can not be reused": Icarus runs one simulation a process. The
+march now compiles the tester and the sequencer into one Icarus top level
+(``benches/honbit_march_logic.sv``). The other pattern benches run the sequencer as
+transistors and hold the tester alone.
+
+Plus-arguments of the tester
+----------------------------
+
+A ``d_cosim`` argument written as ``+vectors=PATH`` stopped ngspice with
+"Undefined parameter", because the netlist parser reads ``=`` inside the list as
+a parameter assignment. The tester takes ``+vectors:PATH`` instead.
+
+Block currents through zero-volt sources
+----------------------------------------
+
+To split the standby current by block, each block of ``honbit_core`` was fed from
+``vdd`` through its own zero-volt source. The ``standby`` run at ff_hot, which
+takes 47 s of one core without them, had not finished after 8 minutes, and the
+first six accesses of the march at tt and 1.2 V took over 290 s instead of 136 s
+(the same deck with and without the five sources, ``uic`` start, KLU). The
+sources were taken out again. Block leakage is measured on the blocks alone.
+
+Upper-case letters in the checkout's path
+-----------------------------------------
+
+A pattern bench run from a checkout at a path with an upper-case letter stopped
+with "cannot open access list": ngspice lowers the case of the whole netlist,
+the strings of ``sim_args`` included, so the tester looked for the vector file
+under a lower-cased ``$ROOT``. The project must be checked out at a path in
+lower case. The README says so.
+
+Timer at ss_cold
+----------------
+
+The first own-transistor timer read right at tt but lost the second read at
+ss_cold (0.75 V, -20 C): an access took longer than the 40 ns clock period, so
+the next request was dropped and the read of 0 returned the old 1. Three causes
+were found in the waveforms. The shared header of the strobe drivers sagged to
+0.52 to 0.58 V, because at ss_cold it passes only about 48 uA at an 80 mV drop.
+The replica's detector was a small inverter that switched only once the replica
+bitline was near 0.15 V, and its buffers added 2 to 3.7 ns before ``saen``. The
+restore stages were weak, so ``done`` came 18 ns after the stop. The read-path
+drivers (``rel``, ``rgnden``, ``saen`` and the dummy RWL and WL) now sit on
+VDD with 0.25 um channels, the header feeds only ``wwlen``, ``rwlen``, ``wlen``
+and ``relw``, the replica has two read ports (k = 2) and a larger detector, and
+the restore stages are wider. At ss_cold the read now takes 15.21 ns on the schematic with the extracted tile (`read` in the last full run).
+
+Long NMOS channels leak more at ff_hot
+--------------------------------------
+
+Stages made slow with long NMOS channels leaked more than short ones: at ff,
+0.75 V, 85 C an NMOS leaks about 1.3 nA per um of width at L = 0.13 um and
+9.9 nA per um at L = 0.5 um (device sweep, designer's deck). One such device in
+the timer leaked 20 nA. Slow NMOS stages are now a long device stacked on a
+short one.
+
+Pattern runs that stop at low supply
+------------------------------------
+
+At 0.75 V the whole-macro march stopped with "timestep too small ... cause
+unrecorded": at tt after 988 ns with the first own timer and after 2.03 us with
+the present one, at ss_cold after 1.23 us. Each stop falls at the end of an
+access, when the timer's ``done`` crosses into the sequencer in Icarus through
+an ADC bridge and the access register clears ``start`` through a DAC bridge,
+a loop of a few picoseconds through the event queue. At 1.2 V the same deck
+runs through (``function_typical`` met). The same march with the sequencer as
+transistors (the ``access`` arrangement) stopped earlier at ss_cold, after
+326 ns, with "trouble with node vref", as did ``access`` at tt and 0.6 V after
+437 ns with the first own timer. The read path's sense amplifier leaves the tails of its unselected input
+pairs held only by off devices, and ``vref`` couples to them through the
+reference devices. Neither stop is resolved; the rows that these runs feed
+stand in ``signoff/pending``. Trapezoidal integration stopped at tt and 0.75 V
+after the first access, so the pattern benches keep gear.
+
+A fault that stops a run is not caught
+--------------------------------------
+
+The first circuit fault put the replica's read ports on ground, so the replica
+started with the dummy RWL before RGND fell. At ss_cold it gave a swing of
+-81 mV, but in the full run the read at sf_cold stopped with "timestep too
+small" on ``vref``, and a row with a run that gives no value does not count as
+failed, so the fault was not caught. The planted fault now halves the area of
+the replica's capacitor: the sense point comes early and the swing at sf_cold
+falls to 56 mV against 90 while every read still runs to its end.

@@ -6,7 +6,8 @@ specification and the plan. Each finding below was worked through a concrete
 case, and the plan was changed where the finding held. Findings 1 to 12 come
 from the first review and 13 to 17 from a second reading of the plan and the
 specification; neither was simulated by its authors. Finding 18 was met while
-building the sense amplifier and changes the plan's input stage.
+building the sense amplifier and changes the plan's input stage. Findings 19 to
+31 come from the review of the first cut.
 
 Findings
 --------
@@ -131,9 +132,9 @@ Findings
    * - 17
      - The first request accepted after reset is not stated from the pin.
      - minor
-     - Requests are ignored at the first three rising edges after ``rst_n``
-       rises and accepted from the fourth.
-     - every pattern bench issues its first request at the fourth edge; the
+     - Requests are ignored at the first two rising edges after ``rst_n``
+       rises and accepted from the third.
+     - every pattern bench issues its first request at the third edge; the
        sequencer's own bench is not built yet
    * - 18
      - With the word selected in the tails of the four input pairs, an idle
@@ -148,17 +149,110 @@ Findings
        on ``vref`` return the input devices' channel charge.
      - offset of 30 fixed-seed samples at ss_cold and tt, 0.75 V (designer's
        decks, outside CI); ``read`` at every corner
+   * - 19
+     - ``read`` loaded the timer's strobes with 5 of the 16 row drivers and 4 of
+       the 16 columns, so the read at ss_cold was decided right by chance.
+     - fatal
+     - ``read`` carries the core's strobe loads: 16 row drivers and the full
+       column periphery with their line loads. The sampled read carries the
+       input stages of the drivers that each strobe reaches.
+     - ``read`` at every corner (``read_ns``, ``swing_mv``)
+   * - 20
+     - The replica started from the timer's own line phase, 1 to 2 ns before RWL
+       and RGND moved.
+     - fatal
+     - The replica read column is started by a dummy row driver and a dummy
+       column driver, each with the load of a real line.
+     - ``read.swing_mv`` at every corner, both values (row ``sense_swing``)
+   * - 21
+     - ``vref`` kicked up 39 mV at the decision, and the bitline sat 25 mV above
+       VDD before a read.
+     - serious
+     - The swing is counted from ``vref`` as it stands at the decision.
+       ``read`` prints the move of ``vref`` and the bitline's rise above VDD.
+     - ``read`` prints ``vref_move_mv`` and ``bl_over_mv``
+   * - 22
+     - CI cost 758 CPU-minutes, one ``march`` 80.
+     - serious
+     - ``set xtrtol=7``, KLU, ``.save`` of the measured vectors only, plain
+       decks, a timer with few stages and a budget for each bench.
+     - CPU time of every bench in the table below
+   * - 23
+     - The sense amplifier's NMOS path was five devices high, so a decision
+       took 2.7 ns at ss_cold.
+     - serious
+     - A shorter stack in the sense amplifier.
+     - ``read.read_ns`` at ss_cold (row ``read_access``)
+   * - 24
+     - Standby was 1214 nA: 521 in 32 kit flops, 242 in a timer of kit cells,
+       and 5 um RGND sinks.
+     - serious
+     - The sequencer keeps 14 flops, the timer is built from the project's
+       own long-channel devices, and each block has a leakage budget.
+     - ``standby`` (row ``standby_leakage``) and ``leakage`` with a stretch
+       row for each block's budget
+   * - 25
+     - ``function_0v6`` had no value because an unrelated measure failed.
+     - minor
+     - ``errors`` depends only on the read data, the cell contents and the
+       supply. A failed measure leaves out only its own figure.
+     - ``access`` at tt, 0.6 V; tests of ``honbit.march``
+   * - 26
+     - The pattern decks were 650 to 1430 lines of PWL points.
+     - minor
+     - A PULSE clock and an access list under ``tests/cases/`` played by a
+       tester in Icarus. The starting contents and the checks are generated
+       from the same list.
+     - ``march``, ``access``, ``clkhigh`` and ``standby`` decks
+   * - 27
+     - With k replica ports on one bitline's load the real bitline moves 1/k of
+       the replica's fall, the detector's trip point moves with the corner,
+       and a cell at -3 sigma sees half the swing.
+     - fatal
+     - The ratio is stated beside the replica's devices and the nominal swing
+       is aimed at about twice the wanted one.
+     - sampled read of the critical column at ss_cold and sf_cold (row
+       ``sampled_read``)
+   * - 28
+     - A start taken from the request registers gave no edge for back-to-back
+       or repeated requests, the timer had no reset, and the time-out started
+       at ``sae``.
+     - fatal
+     - An access register in the sequencer is set by every taken request and
+       cleared by the timer's ``done`` and by ``rst_n``. The time-out starts at
+       the line phase.
+     - ``access`` and ``march`` (back-to-back writes to the words of one row,
+       a read repeated at one address)
+   * - 29
+     - Serial handshakes with RWL after the release came to about 13 ns at
+       ss_cold.
+     - serious
+     - RWL rises with WWL in the select phase while RGND is still high.
+     - ``read.read_ns`` at ss_cold with full loads
+   * - 30
+     - The leakage split was below measured floors.
+     - serious
+     - Re-split to array 160, drivers 60, sense amplifiers 20, timer 30 and
+       sequencer 230 nA.
+     - ``leakage`` and ``standby`` stretch rows at ff_hot
+   * - 31
+     - Fifteen whole-macro transients at 15 CPU-minutes each would exceed 180.
+     - serious
+     - A budget for each bench: ``march`` 10, ``access`` and ``clkhigh`` 4,
+       sampled runs in seconds.
+     - CPU time of every bench in the table below
 
 The wide-line spacing and latch-up rules (LU.b, M1.e, M1.f, Mn.e, Mn.f) are in
-the kit's KLayout deck, which the sign-off's DRC runs whole. No layout exists
-yet, so nothing was checked against them.
+the kit's KLayout deck, which the sign-off's DRC runs whole on the drawn bit cell
+and tile (``signoff/honbit_tile.toml``).
 
 CPU time of the benches
 -----------------------
 
-Seconds of one core per run in the last full ``signoff run`` on this project's
-8-core machine (103 minutes of wall time, 758 CPU-minutes in all), schematics
-throughout. Each ngspice run uses one thread.
+Seconds of one core per run in the last full ``signoff run`` of a clean clone on
+this project's 8-core machine (44 minutes of wall time, 300 CPU-minutes in all
+by the shell's count), taken from each run folder's times. The drawn tile is
+extracted in every bench that holds it. Each ngspice run uses one thread.
 
 .. list-table::
    :header-rows: 1
@@ -167,40 +261,60 @@ throughout. Each ngspice run uses one thread.
      - Runs
      - Seconds per run
      - CPU-minutes
+     - Budget per run
    * - ``march``
-     - 6 (tt at 1.2 V; every corner at 0.75 V)
-     - 4316 to 4933
-     - about 470
-   * - ``access``
-     - 6 (every corner; tt at 0.6 V)
-     - 381 to 687
-     - 59
-   * - ``read``
-     - 7
-     - 112 to 146
-     - 15
+     - 6 (tt at 1.2 V; every corner at 0.75 V, four of them stopped)
+     - 762 to 1460
+     - 110
+     - 600
    * - ``wtp``
      - 150 (30 samples at every corner)
-     - about 64
-     - 161
+     - 32 to 67, mean 46
+     - 114
+     - 12
    * - ``halfsel``
      - 150 (30 samples at every corner)
-     - about 24
-     - 60
+     - 11 to 21, mean 15
+     - 37
+     - 8
+   * - ``access``
+     - 6 (every corner; tt at 0.6 V)
+     - 114 to 419
+     - 27
+     - 240
+   * - ``sampled_read``
+     - 60 (30 samples at ss_cold and sf_cold)
+     - 15 to 32, mean 21
+     - 21
+     - 20
+   * - ``clkhigh``
+     - 2 (fs_hot and sf_cold at 85 C)
+     - 341 and 343
+     - 11
+     - 240
+   * - ``read``
+     - 7
+     - 60 to 82
+     - 8
+     - 120
    * - ``hold``
      - 150 (30 samples at every corner)
      - under 1
      - 1
-   * - ``clkhigh``
-     - 2 (fs_hot and sf_cold at 85 C)
-     - 548 and 597
-     - 19
+     - 1
    * - ``standby``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 138
-     - 2
+     - 55
+     - 1
+     - 180
+   * - ``leakage``
+     - 1 (ff_hot, 0.75 V, 85 C)
+     - 35
+     - 1
+     -
 
-The plan allowed 12 CPU-minutes for one ``march`` run and 180 for the whole CI.
-Each ``march`` run takes about 80, because every time point evaluates about
-5,000 PSP devices (about 25 ms) and an access takes some 600 time points. This
-is listed in ``signoff/pending``.
+The whole CI is over its 180 CPU-minutes. A whole-macro time point evaluates
+about 4,400 PSP devices (about 30 ms a Newton iteration) and an access takes
+about 115 time points, so one march of 52 accesses costs 13 to 24 minutes. The
+runs that stopped at 0.75 V ended early and cost less. This is listed in
+``signoff/pending``.

@@ -4,7 +4,8 @@ import sys
 
 from honbit.curves import MeasureError, text_lines
 
-LINE = re.compile(r"^halfsel (supply|window) ([-+0-9.eE]+)\s*$")
+LINE = re.compile(r"^halfsel (supply|window|written) ([-+0-9.eE]+)\s*$")
+WRITTEN_CELLS = 8
 
 
 def read_traces(path, start=0.0):
@@ -49,21 +50,28 @@ def disturb_percent(traces, supply):
 
 
 def read_settings(log):
-    """The supply and the start of the window, as the bench printed them."""
+    """The supply, the start of the window and the count of written cells, as the bench printed them."""
     settings = {}
     for line in text_lines(log, "log"):
         match = LINE.match(line.strip())
         if match:
             settings[match.group(1)] = float(match.group(2))
-    for name in ("supply", "window"):
+    for name in ("supply", "window", "written"):
         if name not in settings:
             raise MeasureError(f"{log}: no {name} line")
     return settings
 
 
+def check_written(count):
+    """Both writes must have taken place, or the half-selected cells never saw their worst history."""
+    if count != WRITTEN_CELLS:
+        raise MeasureError(f"{count:g} of {WRITTEN_CELLS} written cells hold their new data")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     settings = read_settings(os.path.join(folder, "run.log"))
+    check_written(settings["written"])
     traces = read_traces(os.path.join(folder, "halfsel.txt"), settings["window"])
     print(f"disturb_pct = {disturb_percent(traces, settings['supply']):.3f}")
 

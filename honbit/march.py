@@ -45,6 +45,12 @@ def level(value, supply):
     return None
 
 
+def family(name):
+    """The figure that a measure belongs to: ew00 to ew, bl_2_e0 to bl, no_row_row to no."""
+    spent = ENERGY.match(name)
+    return "e" + spent.group(1) if spent else name.split("_")[0]
+
+
 def judge(names, results):
     """Figures of a pattern bench, each from the measures of its own prefix.
 
@@ -52,7 +58,10 @@ def judge(names, results):
     over writes; the worst of the access times, bitline swings past vref, sense margins
     and separations is kept; leakage currents of the supplies add up.
     """
-    missing = [name for name in names if name not in results]
+    # read data, cell contents and the supply decide errors alone; a figure whose
+    # own measures failed is left out rather than voiding the others
+    needed = [name for name in names if READ.match(name) or CELL.match(name) or name == "supply"]
+    missing = [name for name in needed if name not in results]
     if missing:
         raise MeasureError(f"{len(missing)} measures missing, first {missing[0]}")
     supply = results["supply"]
@@ -67,7 +76,13 @@ def judge(names, results):
     swings = []
     margins = []
     leakage = {}
+    vref_moves = []
+    overshoots = []
+    incomplete = set()
     for name in names:
+        if name not in results:
+            incomplete.add(family(name))
+            continue
         value = results[name]
         read = READ.match(name)
         cell = CELL.match(name)
@@ -85,10 +100,17 @@ def judge(names, results):
         elif BITLINE.match(name):
             # the bitline against vref when the sense amplifiers fire, on the side of the data
             index, bit = BITLINE.match(name).groups()
-            reference = results.get(f"vref_{index}")
-            if reference is None:
+            if f"vref_{index}" not in names:
                 raise MeasureError(f"{name} has no vref_{index}")
-            swings.append(value - reference if bit == "1" else reference - value)
+            reference = results.get(f"vref_{index}")
+            if reference is not None:
+                    swings.append(value - reference if bit == "1" else reference - value)
+        elif name.startswith("vrefidle_"):
+            decision = results.get("vref_" + name[len("vrefidle_"):])
+            if decision is not None:
+                vref_moves.append(abs(decision - value))
+        elif name.startswith("blpeak_"):
+            overshoots.append(value - supply)
         elif name.startswith("margin_"):
             margins.append(value)
         elif name.startswith("leak_"):
@@ -99,19 +121,27 @@ def judge(names, results):
         "read_errors": read_errors,
         "cell_errors": cell_errors,
     }
-    if energy["r"]:
+    # a figure with a failed measure among its own is not printed
+    def complete(prefix):
+        return prefix not in incomplete
+
+    if energy["r"] and complete("er"):
         figures["read_energy_pj"] = sum(energy["r"]) / len(energy["r"]) * 1e12
-    if energy["w"]:
+    if energy["w"] and complete("ew"):
         figures["write_energy_pj"] = sum(energy["w"]) / len(energy["w"]) * 1e12
-    if separations:
+    if separations and complete("no"):
         figures["nonoverlap_ps"] = min(separations) * 1e12
-    if access_times:
+    if access_times and complete("access"):
         figures["read_ns"] = max(access_times) * 1e9
-    if swings:
+    if swings and complete("bl") and complete("vref"):
         figures["swing_mv"] = min(swings) * 1e3
-    if margins:
+    if vref_moves and complete("vrefidle") and complete("vref"):
+        figures["vref_move_mv"] = max(vref_moves) * 1e3
+    if overshoots and complete("blpeak"):
+        figures["bl_over_mv"] = max(overshoots) * 1e3
+    if margins and complete("margin"):
         figures["sense_margin_ps"] = min(margins) * 1e12
-    if leakage:
+    if leakage and complete("leak"):
         for supply_name, current in sorted(leakage.items()):
             figures[f"leak_{supply_name}_na"] = current * 1e9
         figures["leak_na"] = sum(leakage.values()) * 1e9
@@ -137,15 +167,14 @@ def report(names, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--report", metavar="LOG", help="print each read from this log")
-    parser.add_argument("deck")
+    parser.add_argument("--report", action="store_true", help="print what each read returned")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder holding run.sp (includes inlined) and run.log")
     arguments = parser.parse_args(argv)
-    names = deck_measures(arguments.deck)
+    names = deck_measures(os.path.join(arguments.folder, "run.sp"))
+    results = log_results(os.path.join(arguments.folder, "run.log"))
     if arguments.report:
-        results = log_results(arguments.report)
         report(names, results)
-    else:
-        results = log_results(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
     for name, value in judge(names, results).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -7,9 +7,11 @@ module honbit_seq (
   input  logic        we,
   input  logic [5:0]  addr,
   input  logic [3:0]  din,
+  input  logic        done,
   output logic [15:0] row_sel,
   output logic [3:0]  word_sel,
   output logic [3:0]  wdata,
+  output logic        start,
   output logic        wl,
   output logic        wwl,
   output logic        rwl,
@@ -19,48 +21,53 @@ module honbit_seq (
 );
 
   logic [1:0] sync;
-  logic       ready;
-  logic       take;
+  logic [5:0] address;
+  logic       write;
+  logic       clear_n;
 
   // reset release
-  // ready rises one edge after the synchroniser, so the first edge after
-  // release takes no request (requests are accepted from the fourth edge)
+  // a request needs sync[1] high before the edge, so the first two edges
+  // after rst_n rises take none (requests are accepted from the third)
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      sync  <= 2'b00;
-      ready <= 1'b0;
-    end else begin
-      sync  <= {sync[0], 1'b1};
-      ready <= sync[1];
-    end
+    if (!rst_n)
+      sync <= 2'b00;
+    else
+      sync <= {sync[0], 1'b1};
 
-  assign take = en & ready;
+  // access register
+  // set by every taken request and cleared by the timer's end of access, so
+  // back-to-back and repeated requests each give the timer a rising edge
+  assign clear_n = rst_n & ~done;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n)
+      start <= 1'b0;
+    else
+      start <= en & sync[1];
 
   // request registers
-  // these reset straight from rst_n, and their D input is the idle value
-  // while ready is low, so a release close to an edge cannot upset them
+  // loaded at every edge; nothing downstream looks at them while start is low
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      row_sel  <= '0;
-      word_sel <= '0;
-      wdata    <= '0;
-      wl       <= 1'b0;
-      wwl      <= 1'b0;
-      rwl      <= 1'b0;
-      rgnd     <= 1'b1;
-      pre      <= 1'b1;
-      sae      <= 1'b0;
+      address <= '0;
+      write   <= 1'b0;
+      wdata   <= '0;
     end else begin
-      row_sel  <= take ? 16'd1 << addr[5:2] : '0;
-      word_sel <= take ? 4'd1 << addr[1:0] : '0;
-      if (take && we)
-        wdata <= din;
-      wl       <= take & we;
-      wwl      <= take;
-      rwl      <= take & ~we;
-      rgnd     <= ~(take & ~we);
-      pre      <= ~take;
-      sae      <= take & ~we;
+      address <= addr;
+      write   <= we;
+      wdata   <= din;
     end
+
+  // selects and control-table levels
+  // decoded after the registers; a select still settling can only lift RWL or
+  // WWL, which move no charge while RGND is high and WL low
+  assign row_sel  = start ? 16'd1 << address[5:2] : '0;
+  assign word_sel = start ? 4'd1 << address[1:0] : '0;
+  assign wl       = start & write;
+  assign wwl      = start;
+  assign rwl      = start & ~write;
+  assign rgnd     = ~(start & ~write);
+  assign pre      = ~start;
+  assign sae      = start & ~write;
 
 endmodule

@@ -16,7 +16,7 @@ awk 'tolower($1) == ".subckt" {
   printf "(* blackbox *) module %s(%s); inout %s; endmodule\n", $2, pins, pins
 }' "$cells/spice/sg13g2_stdcell.spice" | grep -v '(); inout ;' >"$out/cells.v"
 
-# rwl and sae share a flop, so the port alias is split by a buffer rather than a jumper
+# rwl and sae are one net, and wwl is start: port aliases are split by buffers rather than jumpers
 yosys -q -l "$out/synth.log" -p "
 read_liberty -lib $lib
 read_slang $root/rtl/honbit_seq.sv --top honbit_seq
@@ -43,7 +43,7 @@ sed -E -e '/^\.SUBCKT honbit_seq/,/^\.ENDS/!d' \
   -e 's/^(\.SUBCKT .*)$/\1 VDD VSS/' -e 's/^(X.*) (sg13g2_[a-z0-9_]+)$/\1 VDD VSS \2/' \
   "$out/raw.spice" >"$out/honbit_seq.spice"
 
-want="clk rst_n en we $(printf 'addr%d ' {0..5})$(printf 'din%d ' {0..3})$(printf 'row_sel%d ' {0..15})$(printf 'word_sel%d ' {0..3})$(printf 'wdata%d ' {0..3})wl wwl rwl rgnd pre sae VDD VSS"
+want="clk rst_n en we $(printf 'addr%d ' {0..5})$(printf 'din%d ' {0..3})done $(printf 'row_sel%d ' {0..15})$(printf 'word_sel%d ' {0..3})$(printf 'wdata%d ' {0..3})start wl wwl rwl rgnd pre sae VDD VSS"
 got=$(sed -n 's/^\.SUBCKT honbit_seq //p' "$out/honbit_seq.spice")
 [ "$got" = "$want" ] || { echo "port order: $got" >&2; exit 1; }
 if grep -Eq '^[VR]|_NC|Vdd|Vss' "$out/honbit_seq.spice" || grep '^X' "$out/honbit_seq.spice" | grep -vq ' VDD VSS sg13g2_'; then echo "jumper or open pin in honbit_seq.spice" >&2; exit 1; fi

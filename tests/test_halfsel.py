@@ -1,7 +1,7 @@
 import pytest
 
 from honbit.curves import MeasureError
-from honbit.halfsel import disturb_percent, read_settings, read_traces
+from honbit.halfsel import check_written, disturb_percent, read_settings, read_traces
 
 
 def test_known_bump_in_either_direction():
@@ -26,11 +26,20 @@ def test_files(tmp_path):
     with pytest.raises(MeasureError):
         read_traces(str(tmp_path / "absent.txt"))
     log = tmp_path / "run.log"
+    log.write_text("x\nhalfsel supply 1.32\nhalfsel window 4e-9\nhalfsel written 8\n")
+    assert read_settings(str(log)) == {"supply": 1.32, "window": 4e-9, "written": 8}
     log.write_text("x\nhalfsel supply 1.32\nhalfsel window 4e-9\n")
-    assert read_settings(str(log)) == {"supply": 1.32, "window": 4e-9}
-    log.write_text("x\nhalfsel supply 1.32\n")
     with pytest.raises(MeasureError):
         read_settings(str(log))
+    with pytest.raises(MeasureError):
+        read_settings(str(tmp_path / "absent.log"))
+
+
+def test_both_writes_must_have_taken_place():
+    check_written(8)
+    for count in (0, 4, 7):
+        with pytest.raises(MeasureError):
+            check_written(count)
 
 
 def test_window_skips_the_start(tmp_path):

@@ -89,3 +89,27 @@ def test_leakage_adds_the_supplies():
     assert figures["leak_na"] == pytest.approx(450)
     assert figures["leak_vdd_na"] == pytest.approx(300)
     assert figures["leak_vddd_na"] == pytest.approx(150)
+
+
+def test_errors_stand_when_another_figure_fails():
+    names = NAMES + ["no_a", "no_b"]
+    figures = judge(names, results(no_a=2e-10))
+    assert figures["errors"] == 0
+    assert "nonoverlap_ps" not in figures
+    # a failed energy measure leaves out only its own average
+    values = results()
+    del values["ew00"]
+    figures = judge(NAMES, values)
+    assert "write_energy_pj" not in figures
+    assert figures["read_energy_pj"] == pytest.approx(0.6)
+
+
+def test_vref_move_and_bitline_overshoot_take_the_worst():
+    names = NAMES + ["bl_1_e1", "vref_1", "vrefidle_1", "blpeak_1", "bl_2_e0", "vref_2", "vrefidle_2", "blpeak_2"]
+    first = judge(names, results(bl_1_e1=1.1, vref_1=1.06, vrefidle_1=1.056, blpeak_1=1.21,
+                                 bl_2_e0=0.9, vref_2=1.04, vrefidle_2=1.056, blpeak_2=1.23))
+    second = judge(names, results(bl_1_e1=1.1, vref_1=1.04, vrefidle_1=1.056, blpeak_1=1.23,
+                                  bl_2_e0=0.9, vref_2=1.06, vrefidle_2=1.056, blpeak_2=1.21))
+    for figures in (first, second):
+        assert figures["vref_move_mv"] == pytest.approx(16)
+        assert figures["bl_over_mv"] == pytest.approx(30)

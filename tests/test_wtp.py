@@ -4,52 +4,63 @@ from honbit.curves import MeasureError
 from honbit.wtp import read_steps, trip_point
 
 
-def bisect(threshold, supply=0.75, count=7):
+def search(threshold, supply=0.75, count=5):
     """Steps of the bench's search for a cell that writes at and above threshold."""
-    steps = [(0, supply, int(supply >= threshold))]
-    low, high = 0.0, supply
-    for step in range(1, count):
+    low, high = 0.4 * supply, supply
+    steps = []
+    for step in range(1, count + 1):
         level = (low + high) / 2
         written = int(level >= threshold)
-        steps.append((step, level, written))
+        steps.append((step, level, written, 1))
         if written:
             high = level
         else:
             low = level
+    if not any(written for _, _, written, _ in steps):
+        steps.append((count + 1, supply, int(supply >= threshold), 1))
     return steps
 
 
 def test_known_threshold():
-    wtp, bracket = trip_point(bisect(0.45), 0.75)
-    assert bracket < 0.75 / 64 * 1e3 + 1e-6
-    assert 300 - bracket <= wtp <= 300
+    wtp, bracket = trip_point(search(0.6), 0.75)
+    assert bracket == pytest.approx(0.45 / 32 * 1e3)
+    assert 150 - bracket <= wtp <= 150
 
 
 def test_threshold_order_matters():
-    low, _ = trip_point(bisect(0.6), 0.75)
-    high, _ = trip_point(bisect(0.3), 0.75)
-    assert low < high
-    assert low == pytest.approx(150, abs=12)
-    assert high == pytest.approx(450, abs=12)
+    low, _ = trip_point(search(0.65), 0.75)
+    high, _ = trip_point(search(0.45), 0.75)
+    assert low == pytest.approx(100, abs=15)
+    assert high == pytest.approx(300, abs=15)
+    assert trip_point(list(reversed(search(0.45))), 0.75)[0] == high
 
 
 def test_no_write_at_the_supply_is_zero():
-    assert trip_point(bisect(0.8), 0.75)[0] == 0.0
+    assert trip_point(search(0.8), 0.75)[0] == 0.0
+    wtp, bracket = trip_point(search(0.74), 0.75)
+    assert wtp == 0.0
+    assert bracket == pytest.approx(0.45 / 32 * 1e3)
 
 
 def test_inconsistent_steps_fail():
-    steps = [(0, 0.75, 1), (1, 0.375, 1), (2, 0.1875, 0), (3, 0.5, 0)]
     with pytest.raises(MeasureError):
-        trip_point(steps, 0.75)
+        trip_point([(1, 0.525, 1, 1), (2, 0.4125, 0, 1), (3, 0.6, 0, 1)], 0.75)
     with pytest.raises(MeasureError):
-        trip_point([(0, 0.7, 1)], 0.75)
+        trip_point([(1, 0.525, 0, 1), (2, 0.6375, 0, 1)], 0.75)
+    with pytest.raises(MeasureError):
+        trip_point([(1, 0.525, 1, 0)], 0.75)
+    with pytest.raises(MeasureError):
+        trip_point(search(0.6), 0.0)
 
 
 def test_log_parsing(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("wtp step 0 level 0.75 written 1\nnoise\nwtp step 1 level 0.375 written 0\n")
-    assert read_steps(str(log)) == [(0, 0.75, 1), (1, 0.375, 0)]
-    log.write_text("wtp step 1 level 0.375 written 0\n")
+    log.write_text("wtp step 1 level 0.525 written 0 ended 1\nnoise\nwtp step 2 level 0.6375 written 1 ended 1\n")
+    assert read_steps(str(log)) == [(1, 0.525, 0, 1), (2, 0.6375, 1, 1)]
+    log.write_text("wtp step 2 level 0.6375 written 1 ended 1\n")
+    with pytest.raises(MeasureError):
+        read_steps(str(log))
+    log.write_text("wtp step 1 level 0.525 written 1\n")
     with pytest.raises(MeasureError):
         read_steps(str(log))
     log.write_text("nothing here\n")

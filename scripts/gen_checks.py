@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Types out the regular part of a pattern bench from its access list: the array's
+starting contents, and the measures of energy, read data and final contents."""
+import argparse
+import sys
+
+ROWS = 16
+WORDS = 4
+BITS = 4
+
+# the tester's default: the first three edges after reset release take no request
+FIRST_EDGE = 3
+
+
+def checkerboard(row, column):
+    return (row + column) % 2
+
+
+def column_of(bit, word):
+    return BITS * bit + word
+
+
+def read_list(path):
+    """Start contents and accesses of an access list, as the tester reads it."""
+    start = None
+    accesses = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if fields[0] == "start":
+                if len(fields) != 2 or fields[1] not in ("checkerboard", "inverse"):
+                    raise ValueError(f"{path}:{number}: start takes checkerboard or inverse")
+                start = fields[1]
+                continue
+            if len(fields) != 4 or fields[0] not in ("w", "r"):
+                raise ValueError(f"{path}:{number}: not an access: {line.strip()}")
+            kind, row, word, data = fields[0], int(fields[1]), int(fields[2]), fields[3]
+            if not (0 <= row < ROWS and 0 <= word < WORDS) or len(data) != BITS or set(data) - {"0", "1"}:
+                raise ValueError(f"{path}:{number}: out of range: {line.strip()}")
+            # din[3:0] is written most significant bit first
+            accesses.append((kind, row, word, [int(bit) for bit in reversed(data)]))
+    if start is None:
+        raise ValueError(f"{path}: no start line")
+    return start, accesses
+
+
+def initial_state(start):
+    flip = start == "inverse"
+    return {(r, c): checkerboard(r, c) ^ flip for r in range(ROWS) for c in range(ROWS)}
+
+
+def simulate(start, accesses):
+    """Expected read data of each access and the final contents of the array."""
+    state = initial_state(start)
+    expected = []
+    for kind, row, word, data in accesses:
+        if kind == "w":
+            for bit in range(BITS):
+                state[(row, column_of(bit, word))] = data[bit]
+            expected.append(None)
+        else:
+            expected.append([state[(row, column_of(bit, word))] for bit in range(BITS)])
+    return expected, state
+
+
+def storage_node(prefix, row, column):
+    return f"{prefix}xarray.xt{row // 4}{column // 4}.q{row % 4}{column % 4}"
+
+
+def edge(k, held, offset="0"):
+    """Edge k rises at (k+1)*tper after tstart, later by thold for every held edge before it."""
+    holds = sum(1 for h in held if h < k)
+    sign = "" if offset.startswith("-") else "+"
+    return f"{{tstart+({k}+1)*tper+{holds}*thold{sign}{offset}}}"
+
+
+def checks(start, accesses, prefix, held=()):
+    expected, state = simulate(start, accesses)
+    lines = ["* vectors that the measures read"]
+    lines.append(".save i(vvdd) v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)))
+    for row in range(ROWS):
+        lines.append(".save " + " ".join(f"v({storage_node(prefix, row, column)})" for column in range(ROWS)))
+
+    lines += ["", "* power-up contents"]
+    for (row, column), value in sorted(initial_state(start).items()):
+        node = storage_node(prefix, row, column)
+        lines.append(f".ic v({node})={{{value}*vdd}} v({node.replace('.q', '.qb')})={{{1 - value}*vdd}}")
+
+    lines += ["", "* energy of each access from vdd alone, read data just before the next edge"]
+    for index, (kind, _, _, _) in enumerate(accesses):
+        k = FIRST_EDGE + index
+        lines.append(f".meas tran e{kind}{index:02d} integ i(vvdd) from={edge(k, held)} to={edge(k + 1, held)}")
+        if kind == "r":
+            for bit in range(BITS):
+                lines.append(
+                    f".meas tran rd{index:02d}_b{bit}_e{expected[index][bit]}"
+                    f" find v(dout{bit}) at={edge(k + 1, held, '-tedge')}"
+                )
+
+    last = FIRST_EDGE + len(accesses) + 1
+    lines += ["", "* final contents of every cell"]
+    for row in range(ROWS):
+        for column in range(ROWS):
+            lines.append(
+                f".meas tran q{row:02d}_{column:02d}_e{state[(row, column)]}"
+                f" find v({storage_node(prefix, row, column)}) at={edge(last, held, '-tper/2')}"
+            )
+    lines.append(f".meas tran supply find v(vdd) at={edge(last, held, '-tper/2')}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("vectors", help="access list under tests/cases")
+    parser.add_argument("prefix", help="instance path of the core, e.g. xdut.xcore.")
+    parser.add_argument("--held", type=int, nargs="*", default=[], help="edges after which the clock is held high")
+    arguments = parser.parse_args(argv)
+    start, accesses = read_list(arguments.vectors)
+    sys.stdout.write(f"* generated by scripts/gen_checks.py from {arguments.vectors}\n")
+    sys.stdout.write(checks(start, accesses, arguments.prefix, arguments.held))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"gen_checks: {error}", file=sys.stderr)
+        sys.exit(1)
