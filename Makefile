@@ -5,7 +5,7 @@ export PDK_ROOT
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells seq benches layout sim test unit signoff pending crossings clean
+.PHONY: plots all cells seq benches layout sim test unit signoff pending crossings clean
 
 all: cells seq benches layout
 
@@ -70,6 +70,10 @@ sim: all
 # single runs at the crossings of the ranges, outside CI; results in doc/crossings.rst
 crossings: all
 	python3 scripts/run_crossings.py
+
+# the datasheet's plots from single runs, outside CI; needs matplotlib
+plots: all
+	python3 scripts/plots.py
 
 unit:
 	python3 -m pytest -q tests

@@ -1,58 +1,49 @@
-* honbit write trip point: one row of 16 cells with its real drivers, word 0 written under a swept WL
+* honbit write trip point: one row of 16 cells with its real drivers, word 0 written while WL is swept
 
-* every node gets 1 Tohm to ground: the M8/M10 nodes of idle cells and the timer's gated
-* header have no DC path, and without one the operating point of the kit's OSDI models
-* can run into NaN; a 0.25 fF node loses 0.02% of its charge in 40 ns
+* every node gets 1 Tohm to ground: the M8/M10 nodes of idle cells have no DC path, and
+* without one the operating point of the kit's OSDI models can run into NaN
 .option rshunt=1e12
 
-.param tclk=5n
-.param tcheck={vdd > 1.0 ? tclk+15n : tclk+45n}
-.csparam tcheck_value={tcheck}
-.csparam supply_value={vdd}
+* the write is opened step by step, then the WL level ramps from 0 to VDD with WWL and the
+* write drivers on; a ramp of VDD in 160 ns moves WL by under 5 mV/ns, so a cell that
+* takes 2 ns to flip is read at most 10 mV late, which understates the trip point
+.param tedge=100p
+.param tramp=160n
+.param tstop={6n+tramp+10n}
+.csparam tstop_value={tstop}
 
 * supplies
 vvdd vdd 0 {vdd}
-
-* the last stage of the WL driver runs from vwl, so WL rises only to the level under
-* test while the access timer sets the write pulse of the corner
-vvwl vwl 0 {vdd}
 vvss vss_src 0 0
 
-* one write access: reset, the request, then one clock edge
-vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-rrst rst_src reset 500
-vrequest request_src 0 pwl(0 0 0.9n 0 1n {vdd})
-rrequest request_src request 500
-vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd})
-rclk clk_src clk 200
+* the last stage of the WL driver runs from vwl, so WL follows the ramp once wlen is high
+vvwl vwl 0 pwl(0 0 5n 0 {5n+tramp} {vdd})
 
-* idle selects and the read levels of a write
+* strobes in the timer's order for a write: select, WWL, release, line
+vselect select_src 0 pwl(0 0 1n 0 {1n+tedge} {vdd})
+vwwlen wwlen_src 0 pwl(0 0 2n 0 {2n+tedge} {vdd})
+vrelease release_src 0 pwl(0 0 3n 0 {3n+tedge} {vdd})
+vline line_src 0 pwl(0 0 4n 0 {4n+tedge} {vdd})
+rrowsel select_src row_sel 500
+rwordsel select_src word_sel0 500
+rwwlen wwlen_src wwlen 200
+rrel release_src rel 200
+rrelw release_src relw 200
+rwlen line_src wlen 200
+
+* idle selects and the read strobes of a write
 rsel1 vss_src word_sel1 500
 rsel2 vss_src word_sel2 500
 rsel3 vss_src word_sel3 500
-rrwl vss_src rwl_level 500
-rrgnd rgnd_src rgnd_level 500
-vrgnd rgnd_src 0 {vdd}
+rrwlen vss_src rwlen 200
+rrgnden vss_src rgnden 200
 
 * write data 0101: bits 0 and 2 written to 1, bits 1 and 3 to 0
-rdata0 request_src wdata0 500
+rdata0 select_src wdata0 500
 rdata1 vss_src wdata1 500
-rdata2 request_src wdata2 500
+rdata2 select_src wdata2 500
 rdata3 vss_src wdata3 500
 
-* the sequencer's access register and output gates, the same kit cells as in its netlist:
-* start is set at the edge and cleared by reset or by the timer's done, and the
-* selects, WL, WWL and the precharge follow it
-xstart start clk request clear_n vdd 0 sg13g2_dfrbpq_1
-xclear clear_n done reset vdd 0 sg13g2_nor2_1
-xpre pre start vdd 0 sg13g2_inv_1
-xwwl wwl_level start vdd 0 sg13g2_buf_1
-xwl wl_level start request vdd 0 sg13g2_and2_1
-xrowsel row_sel start request vdd 0 sg13g2_and2_1
-xwordsel word_sel0 start request vdd 0 sg13g2_and2_1
-
-xtimer start wl_level wwl_level rwl_level rgnd_level pre rwl_level vss_src vss_src vss_src vss_src
-+ wlen rwlen rgnden wwlen rel relw saen done vdd 0 honbit_timer
 xrow row_sel wlen rwlen wl rwl vdd vwl 0 honbit_rowdrv
 
 * input stages of the other 15 row drivers, idle, on wlen and rwlen: each strobe sees
@@ -132,53 +123,11 @@ xloadb15 blb15 0 cparasitic c=15f
 
 .include spice/honbit_columns.sp
 
-* bisection of the WL level: each step is a fresh write from the operating point, and
-* counts as written when every written cell holds its new data once the access has
-* ended; a step whose access has not ended by tcheck is no measurement
+* the WL level at which each written cell flips is read from this waveform by honbit.wtp
 .control
 set num_threads=1
-save v(q0) v(q4) v(q8) v(q12) v(start) v(wwl0) v(rel)
-* the search runs between 40% of the supply and the supply, and a write at full WL is
-* tried only when no step of the search wrote; a cell that writes even at the lowest
-* step is reported at that step, which can only understate it
-let low = 0.4 * supply_value
-let high = supply_value
-let writes = 0
-let step = 1
-while step < 7
-  if step < 6
-    let level = (low + high) / 2
-  else
-    let level = supply_value
-  end
-  if (step < 6) | (writes = 0)
-    alter vvwl dc = $&level
-    tran 1n $&tcheck_value
-    meas tran q0 find v(q0) at=$&tcheck_value
-    meas tran q4 find v(q4) at=$&tcheck_value
-    meas tran q8 find v(q8) at=$&tcheck_value
-    meas tran q12 find v(q12) at=$&tcheck_value
-    meas tran start_high max v(start)
-    meas tran start_end find v(start) at=$&tcheck_value
-    meas tran wwl_end find v(wwl0) at=$&tcheck_value
-    meas tran rel_end find v(rel) at=$&tcheck_value
-    let ended = 0
-    if (start_high > supply_value / 2) & (start_end < supply_value / 2) & (wwl_end < supply_value / 2) & (rel_end < supply_value / 2)
-      let ended = 1
-    end
-    let written = 0
-    if (q0 > supply_value / 2) & (q4 < supply_value / 2) & (q8 > supply_value / 2) & (q12 < supply_value / 2)
-      let written = 1
-    end
-    echo "wtp step $&step level $&level written $&written ended $&ended"
-    if written = 1
-      let high = level
-      let writes = writes + 1
-    else
-      let low = level
-    end
-  end
-  let step = step + 1
-end
+save v(wl) v(q0) v(q4) v(q8) v(q12)
+tran 0.2n $&tstop_value
+wrdata wtp.dat v(wl) v(q0) v(q4) v(q8) v(q12)
 .endc
 .end

@@ -269,3 +269,39 @@ small" on ``vref``, and a row with a run that gives no value does not count as
 failed, so the fault was not caught. The planted fault now halves the area of
 the replica's capacitor: the sense point comes early and the swing at sf_cold
 falls to 56 mV against 90 while every read still runs to its end.
+
+Write trip point read from a WL ramp
+------------------------------------
+
+The ``wtp`` bench searched the WL level in five bisection steps, each a whole
+write access through the timer and the sequencer's gates. A mismatch sample
+took about 65 s of one core against the 12 s budget, and every step measured
+the write within the timer's pulse of the corner, not the cell's trip point
+that the specification asks for (WL swept, WWL high). The bench now opens a
+write to word 0 with its strobes from sources in the timer's order and ramps
+the WL level from 0 to VDD in 160 ns with WWL and the write drivers on. The
+trip point is taken where each written cell crosses half the supply, read from
+the waveform by ``honbit.wtp``. A sample takes about 9 s.
+
+Near its trip point the cell flips slowly, so the figure depends on the ramp.
+At ss_cold and 0.75 V (no mismatch) it gave 155.6 mV with a 160 ns ramp and
+177.3 mV with 320 ns, and a DC sweep of the same circuit flipped the cells
+written to 0 between 0.4 and 0.5 V of WL, about 300 mV. The 160 ns ramp is
+kept because it understates the trip point. With 30 samples it gave a mean
+minus 3 sigma of 217.0 mV at tt and 146.8 mV at sf_cold (``signoff sim``,
+0.75 V, extracted cell), against 100 mV.
+
+Half-select bench without the timer
+-----------------------------------
+
+The ``halfsel`` bench ran both of its writes through the timer and the
+sequencer's gates, at about 15 s a sample against 8. The kit's cells were also
+instantiated without their netlist, so ``signoff sim`` refused the deck ("the
+schematic of sg13g2_dfrbpq_1 has no .subckt"). The strobes now come from
+sources in the timer's order, with the line phase held 10 ns at 0.75 V, five
+times the timer's write pulse at sf_cold, so the half-selected cells are
+disturbed for longer than in the macro. At ss_cold and 0.75 V the largest move
+went from 5.81% to 5.91% of VDD (no mismatch), and 30 samples at sf_cold gave
+at most 6.33%. A sample still took about 10 s of one core while other runs
+shared the machine, so the bench now integrates with trapezoidal steps, which
+took 16% less and moved one sample's figure from 6.185% to 6.198%.

@@ -1,58 +1,67 @@
 import os
-import re
 import sys
 
-from honbit.curves import MeasureError, text_lines
+from honbit.curves import MeasureError, read_columns
 
-STEP = re.compile(r"^wtp step (\d+) level ([-+0-9.eE]+) written ([01]) ended ([01])\s*$")
-
-
-def read_steps(log):
-    """The search's steps as (step, level, written, ended), numbered from 1 in order."""
-    steps = []
-    for line in text_lines(log, "log"):
-        match = STEP.match(line.strip())
-        if match:
-            steps.append((int(match.group(1)), float(match.group(2)), int(match.group(3)), int(match.group(4))))
-    if not steps:
-        raise MeasureError(f"{log}: no bisection steps")
-    numbers = [step for step, _, _, _ in steps]
-    if numbers != list(range(1, len(steps) + 1)):
-        raise MeasureError(f"{log}: steps out of order {numbers}")
-    return steps
+# columns of wtp.dat, each an (x, y) pair: WL, then the written cells of word 0
+CELLS = ("q0", "q4", "q8", "q12")
 
 
-def trip_point(steps, supply):
-    """VDD minus the lowest WL level that wrote, in mV, and the bracket left by the search.
+def flip_levels(rows, supply):
+    """The WL level at which each written cell crossed half the supply towards its new data.
 
-    A cell that wrote at no level, the supply included, needs WL above VDD and is
-    reported as 0, an upper bound.
+    A cell that never crossed gives None. The first point decides the direction, so the
+    cell must start on the side opposite its new data.
     """
     if supply <= 0:
         raise MeasureError(f"supply of {supply} V")
-    unfinished = [step for step, _, _, ended in steps if not ended]
-    if unfinished:
-        raise MeasureError(f"access not ended by the check in steps {unfinished}")
-    wrote = [level for _, level, written, _ in steps if written]
-    held = [level for _, level, written, _ in steps if not written]
-    if not wrote:
-        if not any(abs(level - supply) < 1e-6 for level in held):
-            raise MeasureError(f"no write and no step at the supply {supply} V")
-        return 0.0, supply * 1e3
-    lowest_write = min(wrote)
-    highest_hold = max(held) if held else 0.0
-    if highest_hold >= lowest_write:
-        raise MeasureError(f"not monotonic: held at {highest_hold} V, wrote at {lowest_write} V")
-    return (supply - lowest_write) * 1e3, (lowest_write - highest_hold) * 1e3
+    half = supply / 2
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time does not rise")
+    wordline = [row[1] for row in rows]
+    levels = []
+    for index in range(len(CELLS)):
+        node = [row[3 + 2 * index] for row in rows]
+        rising = node[0] < half
+        level = None
+        for point in range(1, len(rows)):
+            before, after = node[point - 1], node[point]
+            crossed = before < half <= after if rising else before > half >= after
+            if crossed:
+                fraction = (half - before) / (after - before)
+                level = wordline[point - 1] + fraction * (wordline[point] - wordline[point - 1])
+                break
+        if level is not None:
+            settled = node[-1] > half if rising else node[-1] < half
+            if not settled:
+                raise MeasureError(f"{CELLS[index]} crossed but did not keep its new data")
+        levels.append(level)
+    return levels
+
+
+def trip_point(levels, supply):
+    """VDD minus the highest WL level at which a written cell flipped, in mV.
+
+    A cell that did not flip with WL at the supply needs WL above VDD and is reported
+    as 0, an upper bound.
+    """
+    if not levels:
+        raise MeasureError("no written cells")
+    if any(level is None for level in levels):
+        return 0.0
+    return (supply - max(levels)) * 1e3
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ["SIGNOFF_VDD"])
-    steps = read_steps(os.path.join(folder, "run.log"))
-    wtp, bracket = trip_point(steps, supply)
-    print(f"wtp_mv = {wtp:.2f}")
-    print(f"wtp_bracket_mv = {bracket:.2f}")
+    rows = read_columns(os.path.join(folder, "wtp.dat"), 1 + len(CELLS))
+    levels = flip_levels(rows, supply)
+    for name, level in zip(CELLS, levels):
+        shown = "none" if level is None else f"{level:.4f}"
+        print(f"flip level {name} {shown}")
+    print(f"wtp_mv = {trip_point(levels, supply):.2f}")
 
 
 if __name__ == "__main__":
