@@ -127,7 +127,7 @@ xloadb15 blb15 0 cparasitic c=15f
 .control
 set num_threads=1
 save v(wl) v(q0) v(q4) v(q8) v(q12)
-tran 0.2n $&tstop_value
+tran 1n $&tstop_value
 wrdata wtp.dat v(wl) v(q0) v(q4) v(q8) v(q12)
 .endc
 .end

@@ -281,7 +281,8 @@ that the specification asks for (WL swept, WWL high). The bench now opens a
 write to word 0 with its strobes from sources in the timer's order and ramps
 the WL level from 0 to VDD in 160 ns with WWL and the write drivers on. The
 trip point is taken where each written cell crosses half the supply, read from
-the waveform by ``honbit.wtp``. A sample takes about 9 s.
+the waveform by ``honbit.wtp``. With a 1 ns bound on the time step a sample
+takes about 4 s, and 0.2 ns moved one sample at sf_cold by 0.6 mV.
 
 Near its trip point the cell flips slowly, so the figure depends on the ramp.
 At ss_cold and 0.75 V (no mismatch) it gave 155.6 mV with a 160 ns ramp and
