@@ -36,13 +36,18 @@ rwordidle vss_src word_sel_idle 500
 * din held at 1 against the read of 0 and at 0 against the read of 1
 rdata second_src wdata 500
 
-* the sequencer's access register and its read levels: start is set at the edge and
-* cleared by reset or by the timer's done; RWL, SAE and the precharge follow it
+* the sequencer's access register and its read levels, through the kit cells that the
+* synthesised sequencer uses for them: start is set at the edge and cleared by reset or
+* by the timer's done
 xstart start clk request clear_n vdd 0 sg13g2_dfrbpq_1
 xclear clear_n done reset vdd 0 sg13g2_nor2_1
-xrgnd rgnd_level start vdd 0 sg13g2_inv_1
+xwwl wwl_level start vdd 0 sg13g2_buf_1
+xrgnd rgnd_level vss_src start vdd 0 sg13g2_nand2b_1
+xrwl rwl_level rgnd_level vdd 0 sg13g2_inv_1
+xsae sae_level rwl_level vdd 0 sg13g2_buf_1
+xpre pre_level start vdd 0 sg13g2_inv_1
 
-xtimer start vss_src start start rgnd_level rgnd_level start done0 done1 done2 done3
+xtimer start vss_src wwl_level rwl_level rgnd_level pre_level sae_level done0 done1 done2 done3
 + wlen rwlen rgnden wwlen rel relw saen done vdd 0 honbit_timer
 
 * column 15: rows 14 and 15 with their drivers, the other 14 rows on one idle driver

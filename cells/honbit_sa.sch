@@ -33,7 +33,7 @@ one stage to dout, and the stack with the
 longer channel holds the idle leakage down} 2900 -400 0 0 0.2 0.2 {}
 T {copy of the pull-up on outr:
 equal load on both latch outputs} 2660 -100 0 0 0.2 0.2 {}
-T {pull-down 1.5 um twice, stacked
+T {pull-down 2.5 um twice, stacked
 with sae against leakage} 2860 100 0 0 0.2 0.2 {}
 T {keeper, off while dout is driven} 3240 -370 0 0 0.2 0.2 {}
 T {done = set and dout, or reset and not dout;
@@ -521,8 +521,8 @@ C {lab_pin.sym} 2730 -250 0 0 {name=l655 lab=sae_n}
 C {lab_pin.sym} 2730 -160 0 0 {name=l656 lab=outr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=Mup1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -160 0 0 {name=Mup2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -70 0 0 {name=Mpd1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 20 0 0 {name=Mpd2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -70 0 0 {name=Mpd1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 20 0 0 {name=Mpd2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3020 -220 3020 -190 {}
 N 3020 -130 3020 -115 {}
 N 3020 -115 3020 -100 {}

@@ -86,27 +86,27 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 1350 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 220 1350 0 1 {name=l29 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1350 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1350 0 1 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=M20 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1450 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1530 0 0 {name=M21 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1530 0 0 {name=M21 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 220 1560 0 0 {name=l33 lab=VSS}
 T {dummy column driver, WWL} 160 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1320 0 0 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1350 0 0 {name=M22 l=0.25u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 1350 0 0 {name=M22 l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 1350 0 1 {name=l35 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 1450 0 0 {name=M23 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 1450 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 600 1480 0 0 {name=l37 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1460 0 0 {name=C2 model=cparasitic C=28f spiceprefix=X}
-T {one WWL column: 16 cells} 900 1450 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1460 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {one WWL column: 16 cells, 38 fF with the gates that follow} 900 1450 0 0 0.16 0.16 {}
 C {lab_pin.sym} 840 1490 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 1320 0 0 {name=l39 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1350 0 0 {name=M24 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1350 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1450 0 0 {name=M25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1450 0 0 {name=M25 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1450 0 1 {name=l41 lab=VSS}
-T {long L for 150 ps at ff_hot, stacked on a short one because a long NMOS alone leaks 10 nA/um there} 1060 1440 0 0 0.16 0.16 {}
+T {L = 0.25 for 150 ps at ff_hot, stacked on a short one because a long NMOS alone leaks more there} 1060 1440 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1530 0 0 {name=M112 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1530 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 980 1530 0 0 {name=l291 lab=dwwl}
@@ -141,14 +141,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2750 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 20 2750 0 1 {name=l58 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 2750 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2750 0 1 {name=l59 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2850 0 0 {name=M36 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2850 0 0 {name=M36 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2850 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2930 0 0 {name=M37 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2930 0 0 {name=M37 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2930 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 20 2960 0 0 {name=l62 lab=VSS}
 T {dummy row driver, RWL} -40 2680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 2720 0 0 {name=l63 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 2750 0 0 {name=M38 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 2750 0 0 {name=M38 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 2750 0 1 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 2850 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 2850 0 1 {name=l65 lab=VSS}
@@ -161,17 +161,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 2750 0 0 {name=M40 l=0.13u w=3u ng=1 m=1 mode
 C {lab_pin.sym} 820 2750 0 1 {name=l69 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2750 0 0 {name=M41 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2750 0 1 {name=l70 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2750 0 0 {name=M42 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 2750 0 1 {name=l71 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2850 0 0 {name=M43 l=0.18u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2850 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2850 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2930 0 0 {name=M44 l=0.18u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2930 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2930 0 1 {name=l73 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3010 0 0 {name=M45 l=0.18u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3010 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 820 3040 0 0 {name=l75 lab=VSS}
-T {RGND waits for RWL, and rises again only after RWL has fallen} 760 3080 0 0 0.16 0.16 {}
-T {rgnden = rel & dummy RWL & rwl} 760 2680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2960 0 0 {name=l75 lab=VSS}
+T {RGND waits for RWL, and rises again only after RWL has fallen} 760 3000 0 0 0.16 0.16 {}
+T {rgnden = dummy RWL & rwl} 760 2680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1360 2720 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2750 0 0 {name=M46 l=0.25u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 2750 0 1 {name=l77 lab=VDD}
@@ -180,13 +176,13 @@ C {lab_pin.sym} 1360 2850 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1360 2880 0 0 {name=l79 lab=VSS}
 T {16 RGND sinks, 170 fF; L = 0.25 against leakage} 1300 2920 0 0 0.16 0.16 {}
 C {lab_pin.sym} 1580 2720 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2750 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2750 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2750 0 1 {name=l81 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 2750 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 2750 0 0 {name=M49 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 2750 0 1 {name=l82 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2850 0 0 {name=M50 l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2850 0 0 {name=M50 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2850 0 1 {name=l83 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2930 0 0 {name=M51 l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2930 0 0 {name=M51 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2930 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 1580 2960 0 0 {name=l85 lab=VSS}
 T {dummy column driver, RGND} 1520 2680 0 0 0.2 0.2 {}
@@ -235,7 +231,7 @@ C {lab_pin.sym} 3300 2880 0 0 {name=l108 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3540 2860 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
 T {one WL row: 16 cells} 3600 2850 0 0 0.16 0.16 {}
 C {lab_pin.sym} 3540 2890 0 0 {name=l109 lab=VSS}
-T {sense: replica read column, two read ports on one bitline's capacitance} -60 3640 0 0 0.3 0.3 {}
+T {sense: replica read column, three read ports on one bitline's capacitance} -60 3640 0 0 0.3 0.3 {}
 C {lab_pin.sym} 20 4120 0 0 {name=l110 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4150 0 0 {name=M66 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4150 0 1 {name=l111 lab=VDD}
@@ -255,17 +251,17 @@ C {lab_pin.sym} 180 4330 0 1 {name=l288 lab=VSS}
 C {lab_pin.sym} 140 4330 0 0 {name=l289 lab=VDD}
 C {lab_pin.sym} 180 4360 0 0 {name=l290 lab=drgnd}
 T {second port} 200 4300 0 0 0.16 0.16 {}
-T {k = 2: the real bitline has moved half of the replica's fall} -40 4080 0 0 0.2 0.2 {}
+T {k = 3: the real bitline has moved a third of the replica's fall} -40 4080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 4260 0 0 {name=C6 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 T {with the ports and the detector, one bitline: 45 fF} 320 4250 0 0 0.16 0.16 {}
 C {lab_pin.sym} 260 4290 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 440 4120 0 0 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 4150 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 4150 0 1 {name=l117 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 4250 0 0 {name=M70 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4250 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4250 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 440 4280 0 0 {name=l119 lab=VSS}
-T {P 2/0.13 over N 0.6/0.13: trips near VDD/2 at 1.2 V and lower at 0.75 V, where both devices are near threshold; with the buffers the real bitline has fallen about 0.45 VDD when saen rises, at either supply} 380 4080 0 0 0.2 0.2 {}
+T {P 2/0.13 over N 0.3/0.13: trips above VDD/2 at 1.2 V and near it at 0.75 V, where both devices are near threshold} 380 4080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 4120 0 0 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 4150 0 0 {name=M71 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 4150 0 1 {name=l121 lab=VDD}
@@ -410,16 +406,14 @@ C {lab_pin.sym} -20 2750 0 0 {name=l199 lab=rwl}
 C {lab_pin.sym} -20 2930 0 0 {name=l200 lab=rwl}
 C {lab_pin.sym} 140 2750 0 0 {name=l201 lab=rwlen}
 C {lab_pin.sym} -20 2850 0 0 {name=l202 lab=rwlen}
-C {lab_pin.sym} 780 2750 0 0 {name=l203 lab=rel}
-C {lab_pin.sym} 780 2850 0 0 {name=l204 lab=rel}
+C {lab_pin.sym} 780 2750 0 0 {name=l203 lab=rwl}
+C {lab_pin.sym} 780 2850 0 0 {name=l204 lab=rwl}
 C {lab_pin.sym} 940 2750 0 0 {name=l205 lab=drwl}
 C {lab_pin.sym} 780 2930 0 0 {name=l206 lab=drwl}
-C {lab_pin.sym} 1100 2750 0 0 {name=l207 lab=rwl}
-C {lab_pin.sym} 780 3010 0 0 {name=l208 lab=rwl}
 C {lab_pin.sym} 1540 2750 0 0 {name=l209 lab=VDD}
 C {lab_pin.sym} 1700 2750 0 0 {name=l210 lab=rgnden}
-C {lab_pin.sym} 1540 2930 0 0 {name=l211 lab=rgnden}
-C {lab_pin.sym} 1540 2850 0 0 {name=l212 lab=sae}
+C {lab_pin.sym} 1540 2930 0 0 {name=l211 lab=sae}
+C {lab_pin.sym} 1540 2850 0 0 {name=l212 lab=rgnden}
 C {lab_pin.sym} 2120 2750 0 0 {name=l213 lab=relw}
 C {lab_pin.sym} 2120 2850 0 0 {name=l214 lab=relw}
 C {lab_pin.sym} 2280 2750 0 0 {name=l215 lab=stop_n}
@@ -544,12 +538,9 @@ N 400 2780 400 2800 {}
 N 400 2800 400 2820 {}
 N 640 2830 640 2800 {}
 N 820 2720 980 2720 {}
-N 980 2720 1140 2720 {}
 N 820 2780 980 2780 {}
-N 980 2780 1140 2780 {}
 N 820 2780 820 2800 {}
 N 820 2880 820 2900 {}
-N 820 2960 820 2980 {}
 N 820 2800 820 2820 {}
 N 1360 2780 1360 2800 {}
 N 1360 2800 1360 2820 {}
@@ -733,3 +724,13 @@ N 340 7000 340 7050 {}
 N 340 6950 360 6950 {}
 N 340 7050 360 7050 {}
 N 400 7000 800 7000 {lab=write_q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4250 0 0 {name=M113 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4220 0 0 {name=l300 lab=rbl}
+C {lab_pin.sym} 1980 4250 0 0 {name=l301 lab=drwl}
+C {lab_pin.sym} 2020 4250 0 1 {name=l302 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4330 0 0 {name=M114 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 4330 0 0 {name=l303 lab=VDD}
+C {lab_pin.sym} 2020 4330 0 1 {name=l304 lab=VSS}
+C {lab_pin.sym} 2020 4360 0 0 {name=l305 lab=drgnd}
+N 2020 4280 2020 4300 {}
+T {third port} 2060 4300 0 0 0.16 0.16 {}
