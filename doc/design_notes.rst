@@ -306,3 +306,71 @@ went from 5.81% to 5.91% of VDD (no mismatch), and 30 samples at sf_cold gave
 at most 6.33%. A sample still took about 10 s of one core while other runs
 shared the machine, so the bench now integrates with trapezoidal steps, which
 took 16% less and moved one sample's figure from 6.185% to 6.198%.
+
+Timer dummies behind the drivers they follow
+--------------------------------------------
+
+After the row and column drivers were resized, the timer's dummy WWL and RWL
+drivers still had the old sizes, and the dummy RGND sink was a 5 um, four-finger
+device where the column has 1.5 um over a 1.5 um shared foot. The dummies now
+copy the present sheets: the dummy WWL has the column driver's NAND (0.8 um
+over a 1.5 um foot) and its 2.0/0.5 output PMOS, the dummy RWL the row driver's
+NAND (0.8 um) and its 1.5/0.5 output PMOS, and the dummy RGND the column's sink
+with its foot below. With its 28 fF wire load the exact copy of the WWL driver
+switched 1.1 ns after the real WWL of column 15 at ss_cold, because the gates
+of the release, RGND and write-replica stages sit on the dummy line as well, so
+the wire load is now 10 fF (38 fF with those gates, as one column).
+Read access at ss_cold rose from 15.2 to 17.1 ns with the copied dummies (read,
+ss_cold, 0.75 V, -20 C, extracted tile).
+
+Read access at ss_cold with the copied dummies
+----------------------------------------------
+
+With the copied dummies the read took 17.1 ns at ss_cold. In the waveforms the
+selects reached the drivers 3.7 ns after the edge (1.4 ns clock to start, 2.3 ns
+of decode in the sequencer), WWL of column 15 rose at 5.8 ns, RWL at 6.2 ns, the
+release at 8.7 ns and RGND at 10.1 ns, so the bitline waited 4 ns for the release
+and RGND. RGND now falls with the dummy RWL (RWL and RGND together open the read
+port, and the precharge holds the bitline until the release), the release stage
+has a 0.25 um rather than a 0.5 um NMOS, the RGND enable NAND has 0.13 um
+channels, and the replica has three read ports (k = 3), so it trips earlier for
+the same swing. The read takes 14.5 ns at ss_cold (read, schematic with full
+strobe loads and the extracted tile) with 206 mV of swing for a 0 and 149 mV
+for a 1. Of the rest, 3.7 ns are the sequencer's registers and decode and 2.1 ns
+the sense amplifier from saen to dout.
+
+Second read lost in the sampled read
+------------------------------------
+
+In the sampled read at ss_cold the second read returned the first one's data in
+every sample. The timer's done was still high 1 ns after the second edge, so the
+access register was held in reset and the request was dropped: the bench drove
+the timer's wwl, rwl and sae pins and the header straight from the flop's output,
+which then carried the 100 fF decoder dummy, and the access with its restore took
+41 ns against the 40 ns period. The bench now makes those levels through the
+kit cells that the synthesised sequencer uses (buf_1, nand2b_1, inv_1), and the
+shorter access leaves 6 ns before the next edge at ss_cold. Three samples at
+ss_cold and three at sf_cold read both values right.
+
+Stops on vref in the pattern benches
+------------------------------------
+
+The access bench at sf_cold stops with "timestep too small ... trouble with node
+vref" exactly at the clock edge at 260 ns, while the macro is idle and the
+first request has not been taken yet. Replacing the macro's MIM capacitor on
+vref (which carries a 55 mOhm series resistor in the kit's model) by an ideal
+capacitor, and dropping the deck's reltol of 1e-3 for the configured 1e-4, gave
+the same stop at the same time. A step bound of 1 ns moved it to 269 ns and a
+bound of 2.5 ns to 431 ns, so the step history decides where it falls. vref is
+the first node in the deck that no source fixes, so it is also where ngspice
+names a step that fails on every node.
+
+With the present timer the march at 0.75 V stopped with "timestep too small ...
+cause unrecorded" at 1.43 us at tt and at 393 ns at ss_cold, and access at
+sf_cold at the idle edge at 260 ns. None of these is resolved.
+
+A shared header on the WL stages of the 16 row drivers, gated by ``pre`` so that
+it is on only during an access, took the drivers' leakage from 142.8 to 126.6 nA
+(``leakage``, ff_hot, 0.75 V, 85 C). With it, ``access`` at tt and 1.2 V stopped
+on ``vref`` at 62 ns, where the same deck without it ran through with no wrong
+bit, so the header was not kept.
