@@ -5,7 +5,7 @@ export PDK_ROOT
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: plots all cells seq benches layout sim test unit signoff pending crossings clean
+.PHONY: plots pins all cells seq benches layout sim test unit signoff pending crossings clean
 
 all: cells seq benches layout
 
@@ -74,6 +74,10 @@ crossings: all
 # the datasheet's plots from single runs, outside CI; needs matplotlib
 plots: all
 	python3 scripts/plots.py
+
+# setup and hold of the input pins at each corner, outside CI
+pins: all
+	python3 scripts/pin_timing.py
 
 unit:
 	python3 -m pytest -q tests

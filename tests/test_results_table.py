@@ -1,0 +1,34 @@
+import pytest
+
+from scripts.results_table import render, rows
+
+REPORT = {
+    "name": "honbit",
+    "verdict": "OPEN",
+    "checks": {
+        "spec": {"items": [
+            {"name": "read_access", "status": "pass", "text": "14.5 ns (at most 15) at ss_cold"},
+            {"name": "corners", "status": "pass", "text": "tt"},
+            {"name": "standby_leakage", "status": "fail", "text": "600 nA (at most 512)\n at ff_hot"},
+        ]},
+        "faults": {"items": [{"name": "seq_fault", "status": "pass", "text": "caught by spec:sequencer_reset"}]},
+    },
+}
+
+
+def test_rows_in_order_without_the_corner_list():
+    names = [name for name, _, _ in rows(REPORT)]
+    assert names == ["read_access", "standby_leakage", "fault seq_fault"]
+
+
+def test_render_keeps_each_result_on_one_line():
+    text = render(REPORT, "honbit", "the final CI run")
+    assert "Verdict of that run: OPEN" in text
+    assert "     - 600 nA (at most 512) at ff_hot" in text
+
+
+def test_report_without_spec_fails():
+    with pytest.raises(SystemExit):
+        rows({"checks": {}})
+    with pytest.raises(SystemExit):
+        rows({"checks": {"spec": {"items": [{"name": "corners", "status": "pass", "text": ""}]}}})
