@@ -5,7 +5,7 @@ export PDK_ROOT
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells seq benches layout sim test unit signoff pending crossings clean
+.PHONY: all cells seq seq-routed benches layout sim test unit signoff pending crossings clean
 
 all: cells seq benches layout
 
@@ -16,8 +16,18 @@ build/cells/%.spice: cells/%.sch scripts/xschem_netlist.sh
 
 seq: build/seq/honbit_seq.spice
 
-build/seq/honbit_seq.spice: rtl/honbit_seq.sv scripts/synth_seq.sh
+build/seq/honbit_seq.spice: rtl/honbit_seq.sv scripts/synth_seq.sh scripts/seq_spice.sh
 	scripts/synth_seq.sh build/seq
+
+# the sequencer placed and routed by the stock flow, with its clock tree and port
+# buffers, as a subckt of the kit's cells in the synthesised netlist's form
+seq-routed: build/flow/honbit_seq_routed.spice
+
+build/flow/results/ihp-sg13g2/honbit_seq/base/6_final.v: build/seq/honbit_seq.spice flow/run_flow.sh flow/config.mk flow/constraint.sdc
+	flow/run_flow.sh
+
+build/flow/honbit_seq_routed.spice: build/flow/results/ihp-sg13g2/honbit_seq/base/6_final.v scripts/seq_spice.sh
+	scripts/seq_spice.sh $< $@
 
 # drawn bit cell and tile
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -78,7 +78,8 @@ Findings
      - Two-flop synchroniser and one more flop; requests are taken from the
        fourth rising edge after ``rst_n`` rises.
      - every pattern bench starts with ``en`` low through the first three
-       edges; the reset test of the sequencer is not built yet
+       edges; ``seq_reset`` holds ``en`` high through reset and checks the
+       synthesised netlist's outputs through the two edges after release
    * - 9
      - Twelve whole-macro transients overrun the CI time.
      - serious
@@ -127,7 +128,9 @@ Findings
      - The transistor benches use the synthesised sequencer without the routed
        clock tree and port buffers.
      - serious
-     - Not built yet: the routed netlist of the sequencer does not exist.
+     - ``make seq-routed`` writes the sequencer routed by the stock flow, with
+       its clock tree and port buffers, as a subckt of the kit's cells; the
+       benches still run the synthesised netlist.
      - listed in ``signoff/pending``
    * - 17
      - The first request accepted after reset is not stated from the pin.
@@ -187,8 +190,10 @@ Findings
      - Standby was 1214 nA: 521 in 32 kit flops, 242 in a timer of kit cells,
        and 5 um RGND sinks.
      - serious
-     - The sequencer keeps 14 flops, the timer is built from the project's
-       own long-channel devices, and each block has a leakage budget.
+     - The sequencer keeps three flops and holds the request in eleven
+       latches that are closed in standby, the timer is built from the
+       project's own long-channel devices, and each block has a leakage
+       budget.
      - ``standby`` (row ``standby_leakage``) and ``leakage`` with a stretch
        row for each block's budget
    * - 25

@@ -83,8 +83,8 @@ drivers and precharge 207.1 (60), sense amplifiers 20.8 (20), timer 53.8 (30),
 sequencer 261.8 (230). The drawn tile passes DRC, LVS and its read row in
 `signoff/honbit_tile.toml` (SIGNOFF PASS).
 
-The model, the sequencer's bench, reset test and flow and the datasheet are not
-built yet and stand open. The whole CI takes about 44 minutes of wall time and
+The model, the sequencer's bench and the datasheet are not built yet and stand
+open. The whole CI takes about 44 minutes of wall time and
 300 CPU-minutes on 8 cores, over its budget of 180; the CPU time of every bench
 is in the design review.
 
@@ -96,9 +96,10 @@ each figure to the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`.
 
-It also uses ngspice 45 with the kit's OSDI models, xschem, Yosys with
-`read_slang`, Icarus Verilog (for d_cosim), Python 3 with pytest, and the IHP
-SG13G2 kit under `$PDK_ROOT`.
+It also uses ngspice 45 with the kit's OSDI models, xschem, Yosys, Icarus
+Verilog (for d_cosim and the sequencer's reset test), OpenROAD-flow-scripts
+under `$FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 ## Use
 
@@ -109,6 +110,12 @@ returned against what was written. The run takes about 25 minutes of one core
 
 The checkout's path must be in lower case, because ngspice lowers the case of
 the paths that it hands to the Icarus tester.
+
+`make seq-routed` places and routes the sequencer with the stock
+OpenROAD flow in `build/flow` and writes the routed netlist, with its clock tree
+and port buffers, as a subckt of the kit's cells
+(`build/flow/honbit_seq_routed.spice`). The transistor benches still run the
+synthesised netlist.
 
 `make test` builds everything, runs the unit tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. `.ci/run` installs
@@ -122,6 +129,7 @@ what the project imports and calls `make test`.
 | `layout/` | Magic Tcl scripts that draw the bit cell and the 4x4 tile, and the script of the tile's PNG |
 | `spice/` | SPICE levels: tile, array, column periphery, core, macro |
 | `rtl/` | the sequencer in SystemVerilog |
+| `flow/` | configuration, constraints and script of the sequencer's OpenROAD flow |
 | `benches/` | ngspice decks, one per bench, the access-list tester and the march's Icarus top level |
 | `tests/cases/` | access lists that the pattern benches play |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
