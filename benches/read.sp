@@ -257,5 +257,6 @@ cdout3 dout3 0 10f
 
 .control
 tran 1n $&tstop_value uic
+wrdata read_wave.txt v(clk) v(bl15) v(vref) v(saen) v(dout3)
 .endc
 .end

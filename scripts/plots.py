@@ -78,10 +78,17 @@ def write_trip(out, doc):
 def read_wave(out, doc):
     run = run_folders(simulate("read", "ss_cold", out), "read")[0]
     rows = read_columns(os.path.join(run, "read_wave.txt"), 5)
-    fig, axes = figure("Read of column 15 at ss_cold, 0.75 V, -20 C", "time after the clock edge (ns)", "V")
-    names = ("clk", "bl15", "vref", "saen", "dout3")
-    for index, name in enumerate(names):
-        axes.plot([r[0] * 1e9 for r in rows], [r[1 + 2 * index] for r in rows], label=name)
+    half = max(r[1] for r in rows) / 2
+
+    # the read of 0 follows the sixth rising clock edge of the bench
+    edges = [rows[i][0] for i in range(1, len(rows)) if rows[i - 1][1] < half <= rows[i][1]]
+    if len(edges) < 6:
+        raise SystemExit(f"read: {len(edges)} clock edges")
+    start = edges[5]
+    window = [r for r in rows if start - 1e-9 <= r[0] <= start + 20e-9]
+    fig, axes = figure("Read of 0, column 15, ss_cold, 0.75 V, -20 C", "time after the clock edge (ns)", "V")
+    for index, name in enumerate(("clk", "bl15", "vref", "saen", "dout3")):
+        axes.plot([(r[0] - start) * 1e9 for r in window], [r[1 + 2 * index] for r in window], label=name)
     axes.legend(fontsize=8)
     save(fig, os.path.join(doc, "honbit_read_ss_cold.png"))
 
