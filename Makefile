@@ -5,7 +5,7 @@ export PDK_ROOT
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: plots pins all cells seq seq-routed benches layout sim test unit signoff pending crossings clean
+.PHONY: plots pins rules all cells seq seq-routed benches layout sim test unit signoff pending crossings clean
 
 all: cells seq benches layout
 
@@ -92,6 +92,10 @@ pins: all
 unit:
 	python3 -m pytest -q tests
 
+# the kit's latch-up tie distance and wide-metal spacing, measured on the drawn cells
+rules: layout
+	python3 layout/honbit_rules.py build/layout/honbit_cell12t.gds build/layout/honbit_tile4x4.gds
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -102,7 +106,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: all unit signoff pending
+test: all unit rules signoff pending
 
 clean:
 	rm -rf build

@@ -374,3 +374,64 @@ it is on only during an access, took the drivers' leakage from 142.8 to 126.6 nA
 (``leakage``, ff_hot, 0.75 V, 85 C). With it, ``access`` at tt and 1.2 V stopped
 on ``vref`` at 62 ns, where the same deck without it ran through with no wrong
 bit, so the header was not kept.
+
+Sequencer standby leakage over its budget
+-----------------------------------------
+
+The sequencer drew 261.8 nA from vddd in standby at ff_hot, 0.75 V and 85 C
+against its budget of 230 nA. Fourteen kit flops took 189 nA of it (13.0 nA
+each holding 0, 16.6 nA holding 1), and 37 gates the rest; an output that idles
+low behind a single off PMOS (inverter, AND, buffer) leaked about 3 nA, one
+behind two or three off PMOS in series (NOR with every input high) 0.7 to
+1.1 nA (cell deck of the kit cells, ff, 0.75 V, 85 C). The address, write and
+data registers are now kit latches (sg13g2_dlhrq_1, 9.3 to 10.3 nA closed),
+open while clk is low, a request is asked and no access runs, so they are
+closed in standby. The access register takes en directly and is cleared by
+sync[1], which drops one AND gate. The word selects, wl, rgnd and the port
+aliases wwl and sae are single NOR or NAND gates whose inputs idle at the
+level that stacks their off devices. The sequencer now draws 213.8 nA
+(standby at ff_hot, 0.75 V, 85 C).
+
+Request latches without their reset pin
+---------------------------------------
+
+read_slang turned the reset of the request latches into a term of the latch
+enable and a gate on every data input, so the latches were mapped to
+sg13g2_dlhq_1 with eleven AND gates in front. Yosys' own reader keeps the
+asynchronous reset and maps them to sg13g2_dlhrq_1, so scripts/synth_seq.sh
+now reads the sequencer with read_verilog -sv.
+
+Kit cells netlisted with guessed pin orders
+-------------------------------------------
+
+While the kit's sg13g2_stdcell.spice was truncated to one cell on this
+machine, scripts/synth_seq.sh still wrote a SPICE netlist: Yosys found no
+blackbox for the other cells, guessed their port order, and the netlist
+connected flop pins in the wrong order without any error. The conversion now
+runs hierarchy -check on the blackboxes, so a missing cell stops the build.
+
+Power grid of the flow on a small block
+---------------------------------------
+
+At 30% utilisation the sequencer's core was 51 um wide, and the platform's
+power grid stopped with PDN-0185, because its TopMetal straps start 13.6 um in
+and need 40 um. The flow now runs at 8% utilisation, a core about 100 um wide.
+
+Clock-gating check on the latch enable
+--------------------------------------
+
+OpenSTA took the NOR of clk, en and start that opens the request latches for a
+clock gate and required en before the falling edge, 0.93 ns of negative slack
+at the slow corner with the pins changing 1 ns after that edge. The latches
+need only be closed by the rising edge, so the inferred gating checks are
+disabled in flow/constraint.sdc and the latch setup checks time the path.
+
+Power-up ramp stopped on vref
+-----------------------------
+
+The power-up bench stopped with "timestep too small ... trouble with node
+vref" at about 705 ns of the 1 us ramp (tt, ramp to 0.75 V), when the supply
+passed about 0.53 V. Gear integration stopped there at reltol 1e-3 with KLU
+and at 1e-4 with the sparse solver, and with vref held at its final level
+from the start. Trapezoidal steps run through the whole bench in 160 CPU-s,
+so benches/powerup.sp sets method=trap for itself.

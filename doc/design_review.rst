@@ -75,9 +75,9 @@ Findings
    * - 8
      - Reset released with ``en`` high writes row 0, word 0.
      - serious
-     - Two-flop synchroniser and one more flop; requests are taken from the
-       fourth rising edge after ``rst_n`` rises.
-     - every pattern bench starts with ``en`` low through the first three
+     - Two-flop synchroniser that clears the access register; requests are
+       taken from the third rising edge after ``rst_n`` rises.
+     - every pattern bench starts with ``en`` low through the first two
        edges; ``seq_reset`` holds ``en`` high through reset and checks the
        synthesised netlist's outputs through the two edges after release
    * - 9
