@@ -435,3 +435,15 @@ passed about 0.53 V. Gear integration stopped there at reltol 1e-3 with KLU
 and at 1e-4 with the sparse solver, and with vref held at its final level
 from the start. Trapezoidal steps run through the whole bench in 160 CPU-s,
 so benches/powerup.sp sets method=trap for itself.
+
+Read ends about 4 ns after the data
+-----------------------------------
+
+In a read of 0 at ss_cold (``read``, 0.75 V, -20 C, the waveform of
+``make plots``) ``saen`` rises 12.5 ns after the clock edge and ``dout`` falls
+at 14.5 ns, but RWL falls only at 18.4 ns and RGND rises at 20.5 ns, so the
+bitline of column 15 is discharged to about 20 mV for some 3 ns before the
+precharge returns. While it is low, the M1 feet of that column's cells are cut
+and they hold their data on charge. No half-selected cell lost data in
+``clkhigh`` or ``halfsel``, and the read energy is held by its own row, so the
+end chain of the timer was not shortened.

@@ -1,0 +1,166 @@
+HONBIT datasheet
+================
+
+HONBIT is a 256-bit single-port SRAM macro on IHP SG13G2, built from sg13_lv
+devices only, for the sample buffer of a wearable sensor node. It is organised
+as 16 rows by 16 columns and is read and written as 64 words of 4 bits. Four
+words share a row and are bit-interleaved, so column ``c`` holds bit ``c/4`` of
+word ``c%4``. It holds, writes and reads from 0.75 to 1.32 V and from -20 to
+85 C.
+
+The bit cell is the 12T data-dependent feedback-cutting cell. A write needs the
+row line WL and the column line WWL together, and a read needs the row line RWL
+and the column line RGND, so the other words of an active row keep their data.
+The read port is single-ended and decoupled from the storage nodes. Every
+access is self-timed from the rising edge of ``clk`` by a transistor-level
+timer whose sense point comes from a replica read column, and ends by itself.
+A clock held high starts nothing more and leaves no bitline low or floating.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - access clock, rising edge active
+   * - ``rst_n``
+     - input
+     - reset of the sequencer, asserted asynchronously, released through two
+       flops
+   * - ``en``
+     - input
+     - access request, taken at the rising edge of ``clk``
+   * - ``we``
+     - input
+     - 1 for a write, 0 for a read, taken with ``en``
+   * - ``addr[5:0]``
+     - input
+     - ``addr[5:2]`` selects the row, ``addr[1:0]`` the word
+   * - ``din[3:0]``
+     - input
+     - write data
+   * - ``dout[3:0]``
+     - output
+     - read data, held by the sense amplifiers' SR latches until the next read
+   * - ``vref``
+     - input
+     - sense reference, 0.8 of VDD in every bench; the macro holds a
+       132 um\ :sup:`2` MIM decoupling capacitor on it
+   * - ``vdd``
+     - supply
+     - array and analog periphery
+   * - ``vddd``
+     - supply
+     - sequencer logic, at the same voltage as ``vdd``
+   * - ``vss``
+     - ground
+     - common ground and substrate
+
+Operation
+---------
+
+At the rising edge of ``clk`` with ``en`` high the sequencer takes the request
+and sets its access register, which starts the timer. ``addr``, ``we`` and
+``din`` are held by latches that are open while ``clk`` is low, a request is
+asked and no access runs, so they must be stable from their setup time before
+the edge until their hold time after it. The timer then runs the select,
+release, line, sense, end and restore phases, and clears the access register at
+the end, so back-to-back and repeated requests each start one access. A request
+at an edge where the previous access has not ended is not taken, so the clock
+period must cover one access with its restore.
+
+After ``rst_n`` rises, the first two rising edges take no request, and requests
+are taken from the third. ``en`` may be high through reset and its release.
+
+A read drives ``dout`` about one read access time after the edge and holds it
+until the next read. A write leaves ``dout`` unchanged. Idle, every line holds
+its hold value with the precharge on.
+
+Pin timing
+----------
+
+Setup and hold of the input pins to the rising edge of ``clk``, from the
+``pins`` bench (``make pins``): the synthesised sequencer as transistors, each
+pin moved in eight halvings of a half period around the fourth edge after reset
+with the others held, on the schematic, no mismatch. A negative figure means
+that the pin may change after the edge (setup) or before it (hold). Each figure
+is on the safe side of its search by at most a half period over 256.
+
+.. include:: pin_timing.rst
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - ``vdd`` and ``vddd``
+     - 0.75 to 1.32 V, equal
+   * - temperature
+     - -20 to 85 C
+   * - ``vref``
+     - 0.8 of ``vdd``, from a source of at most 1 kOhm
+   * - clock period
+     - at least 40 ns at 0.75 V and 8 ns above 1 V, the periods that the
+       pattern benches run at every corner
+
+The corners of the sign-off are tt (1.2 V, 25 C), ss_cold (0.75 V, -20 C),
+ff_hot (1.32 V, 85 C), sf_cold (0.75 V, -20 C) and fs_hot (0.75 V, 85 C), with
+the rows of the specification at 0.75 V where they say so. The crossings of
+the ranges that these leave out were run once outside CI (``make crossings``);
+their results are in ``doc/crossings.rst``.
+
+Results
+-------
+
+Every row of the configuration, from the final sign-off run of a clean clone.
+Each result says whether it was measured on the schematic (with the extracted
+bit cell and tile where the bench holds them) or on the layout. Rows that
+stand open are listed with their reasons in ``signoff/pending``.
+
+.. include:: results.rst
+
+Area
+----
+
+The drawn bit cell is 22.70 um\ :sup:`2` and the 4x4 tile 321.78 um\ :sup:`2`
+(``signoff run signoff/honbit_tile.toml``, which also passes DRC and LVS on
+both). The periphery is not drawn.
+
+Plots
+-----
+
+Each plot is drawn by the make target beside it from single ``signoff sim``
+runs on the schematic with the extracted cell or tile, no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Target
+     - Contents
+   * - ``honbit_hold_butterfly.png``
+     - ``make plots``
+     - hold butterfly of the extracted cell at 0.75 V, tt, ss_cold and ff_hot
+   * - ``honbit_wtp_ramp.png``
+     - ``make plots``
+     - storage nodes of word 0 while WL ramps from 0 to VDD in 160 ns with
+       WWL and the write drivers on, 0.75 V, tt, sf_cold and ss_cold
+   * - ``honbit_read_ss_cold.png``
+     - ``make plots``
+     - read of 0 in column 15 at ss_cold, 0.75 V, -20 C: clock, bitline,
+       ``vref``, sense enable and ``dout``
+   * - ``honbit_leakage_temp.png``
+     - ``make plots``
+     - standby leakage of the whole macro at ff and 0.75 V against temperature
+   * - ``honbit_tile4x4.png``
+     - ``make doc/honbit_tile4x4.png``
+     - drawn 4x4 tile
