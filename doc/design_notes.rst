@@ -444,6 +444,6 @@ In a read of 0 at ss_cold (``read``, 0.75 V, -20 C, the waveform of
 at 14.5 ns, but RWL falls only at 18.4 ns and RGND rises at 20.5 ns, so the
 bitline of column 15 is discharged to about 20 mV for some 3 ns before the
 precharge returns. While it is low, the M1 feet of that column's cells are cut
-and they hold their data on charge. No half-selected cell lost data in
-``clkhigh`` or ``halfsel``, and the read energy is held by its own row, so the
-end chain of the timer was not shortened.
+and they hold their data on charge. The reads of 0 in ``access`` at tt and in
+the 30 sampled reads at ss_cold left every other cell of the column with its
+data. The end chain of the timer was not shortened.
