@@ -44,11 +44,29 @@ def render(report, source, run):
     return "\n".join(lines) + "\n"
 
 
+def render_markdown(report, run):
+    lines = [f"Verdict of {run}: {report['verdict']}.", "", "| Row | Status | Result |", "|---|---|---|"]
+    for name, status, text in rows(report):
+        lines.append(f"| `{name}` | {cell(status)} | {cell(text).replace('|', '/')} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_between(text, table):
+    """The text with the part between the results markers replaced by the table."""
+    begin, end = "<!-- results begin -->", "<!-- results end -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise SystemExit("results markers missing or out of order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + table + end + tail
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("report")
     parser.add_argument("--run", required=True, help="words naming the run, for the header")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--readme", help="also replace the results table of this Markdown file")
     arguments = parser.parse_args()
     try:
         with open(arguments.report) as handle:
@@ -58,6 +76,11 @@ def main():
     text = render(report, report.get("name", "?"), arguments.run)
     with open(arguments.out, "w") as handle:
         handle.write(text)
+    if arguments.readme:
+        with open(arguments.readme) as handle:
+            readme = handle.read()
+        with open(arguments.readme, "w") as handle:
+            handle.write(replace_between(readme, render_markdown(report, arguments.run)))
 
 
 if __name__ == "__main__":

@@ -32,3 +32,12 @@ def test_report_without_spec_fails():
         rows({"checks": {}})
     with pytest.raises(SystemExit):
         rows({"checks": {"spec": {"items": [{"name": "corners", "status": "pass", "text": ""}]}}})
+
+
+def test_readme_table_between_markers():
+    from scripts.results_table import render_markdown, replace_between
+    table = render_markdown(REPORT, "the final CI run")
+    text = replace_between("a\n<!-- results begin -->\nstale table\n<!-- results end -->\nb\n", table)
+    assert "stale table" not in text and "| `standby_leakage` | fail |" in text and text.endswith("b\n")
+    with pytest.raises(SystemExit):
+        replace_between("no markers", table)
