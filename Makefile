@@ -5,7 +5,7 @@ export PDK_ROOT
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells seq benches layout sim test unit signoff pending crossings clean
+.PHONY: all cells seq benches layout sim test unit signoff pending crossings model-records seq-tb clean
 
 all: cells seq benches layout
 
@@ -70,6 +70,21 @@ sim: all
 # single runs at the crossings of the ranges, outside CI; results in doc/crossings.rst
 crossings: all
 	python3 scripts/run_crossings.py
+
+# the model's records at every corner and over supply and temperature, outside CI;
+# results in doc/model_records.txt and doc/model_records.png
+model-records: all
+	python3 scripts/model_records.py -j 2
+	$(MAKE) doc/model_records.png
+
+doc/model_records.png: doc/model_records.txt scripts/model_plot.py
+	python3 scripts/model_plot.py $< $@
+
+# the sequencer's testbench around the model, as the seq_tb bench runs it
+seq-tb:
+	@mkdir -p build/seq_tb
+	iverilog -g2012 -s seq_tb -o build/seq_tb/seq_tb.vvp benches/seq_tb.sv model/honbit_macro.sv rtl/honbit_seq.sv
+	vvp -n build/seq_tb/seq_tb.vvp +params=tests/cases/model_tt.params
 
 unit:
 	python3 -m pytest -q tests

@@ -83,10 +83,13 @@ drivers and precharge 207.1 (60), sense amplifiers 20.8 (20), timer 53.8 (30),
 sequencer 261.8 (230). The drawn tile passes DRC, LVS and its read row in
 `signoff/honbit_tile.toml` (SIGNOFF PASS).
 
-The model, the sequencer's bench, reset test and flow and the datasheet are not
-built yet and stand open. The whole CI takes about 44 minutes of wall time and
-300 CPU-minutes on 8 cores, over its budget of 180; the CPU time of every bench
-is in the design review.
+The real-number model of the macro and the sequencer's testbench around it are
+described in `doc/model.rst`, with the model's agreement with the extracted
+column at every corner and its records over supply and temperature
+(`make model-records`). The sequencer's reset test and flow and the datasheet
+are not built yet and stand open. The whole CI takes about 44 minutes of wall
+time and 300 CPU-minutes on 8 cores, over its budget of 180; the CPU time of
+every bench is in the design review.
 
 ## Tools
 
@@ -122,8 +125,9 @@ what the project imports and calls `make test`.
 | `layout/` | Magic Tcl scripts that draw the bit cell and the 4x4 tile, and the script of the tile's PNG |
 | `spice/` | SPICE levels: tile, array, column periphery, core, macro |
 | `rtl/` | the sequencer in SystemVerilog |
-| `benches/` | ngspice decks, one per bench, the access-list tester and the march's Icarus top level |
-| `tests/cases/` | access lists that the pattern benches play |
+| `model/` | the real-number SystemVerilog model of the macro |
+| `benches/` | ngspice decks, one per bench, the access-list tester, the march's Icarus top level and the model's testbenches |
+| `tests/cases/` | access lists that the pattern benches play, and the model's typical parameters for the sequencer's testbench |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `crossings/` | configuration of the single runs at the crossings of the ranges |
 | `honbit/` | the measurements that the benches' scripts make, with tests in `tests/` |
