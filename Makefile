@@ -5,7 +5,7 @@ export PDK_ROOT
 CELLS := honbit_cell12t honbit_rowdrv honbit_coldrv honbit_wdrv honbit_pchg honbit_sa honbit_timer
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: plots pins rules all cells seq seq-routed benches layout sim test unit signoff pending crossings clean
+.PHONY: plots pins rules all cells seq seq-routed benches layout sim test unit signoff pending crossings model-records seq-tb clean
 
 all: cells seq benches layout
 
@@ -88,6 +88,21 @@ plots: all
 # setup and hold of the input pins at each corner, outside CI
 pins: all
 	python3 scripts/pin_timing.py
+
+# the model's records at every corner and over supply and temperature, outside CI;
+# results in doc/model_records.txt and doc/model_records.png
+model-records: all
+	python3 scripts/model_records.py -j 2
+	$(MAKE) doc/model_records.png
+
+doc/model_records.png: doc/model_records.txt scripts/model_plot.py
+	python3 scripts/model_plot.py $< $@
+
+# the sequencer's testbench around the model, as the seq_tb bench runs it
+seq-tb:
+	@mkdir -p build/seq_tb
+	iverilog -g2012 -s seq_tb -o build/seq_tb/seq_tb.vvp benches/seq_tb.sv model/honbit_macro.sv rtl/honbit_seq.sv
+	vvp -n build/seq_tb/seq_tb.vvp +params=tests/cases/model_tt.params
 
 unit:
 	python3 -m pytest -q tests
