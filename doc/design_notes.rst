@@ -447,3 +447,18 @@ precharge returns. While it is low, the M1 feet of that column's cells are cut
 and they hold their data on charge. The reads of 0 in ``access`` at tt and in
 the 30 sampled reads at ss_cold left every other cell of the column with its
 data. The end chain of the timer was not shortened.
+
+Request latches and NOR gates undone
+------------------------------------
+
+With the request latches and the NOR output gates, ``read`` at ss_cold wrote
+the second access to the wrong row: the read before it cleared the access
+register 3.5 ns before the next edge, and the address latches, opened only
+then, passed the new address 1.1 ns after that edge, so the write went to the
+row of the read (``read``, ss_cold, 0.75 V, -20 C, waveforms of the latch
+outputs). With flops in their place the read of 0 came back right but took
+18.49 ns, because the NOR gates' series PMOS slowed the selects and the read
+strobes. The sequencer again registers the request in flops at every edge and
+decodes with the gates that synthesis chooses, which gives 14.52 ns and a
+sequencer leakage of 258 nA (``standby``, ff_hot, 0.75 V, 85 C). The access
+register still takes ``en`` directly and is cleared through ``sync[1]``.

@@ -47,16 +47,17 @@ module honbit_seq (
     else
       start <= en;
 
-  // request latches
-  // Open while clk is low and a request is asked with no access running, and
-  // closed by the rising edge, so they hold the request that the edge takes.
-  // They stay closed in standby, where a closed latch leaks less than a flop.
-  always_latch
+  // request registers
+  // Loaded at every edge, so the edge that takes a request holds its address and
+  // data through the access. Latches open from the end of the previous access
+  // leaked less, but at ss_cold that access ends 3.5 ns before the next edge and
+  // the latches passed the new address only after it.
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       address <= '0;
       write   <= 1'b0;
       wdata   <= '0;
-    end else if (!clk && en && !start) begin
+    end else begin
       address <= addr;
       write   <= we;
       wdata   <= din;
@@ -64,45 +65,16 @@ module honbit_seq (
 
   // selects and control-table levels
   // decoded after the registers; a select still settling can only lift RWL or
-  // WWL, which move no charge while RGND is high and WL low
-  assign row_sel = start ? 16'd1 << address[5:2] : '0;
-  assign pre     = ~start;
+  // WWL, which move no charge while RGND is high and WL low. NOR gates with their
+  // inputs idling high leaked less here, but their series PMOS made a read at
+  // ss_cold 4 ns slower.
+  assign row_sel  = start ? 16'd1 << address[5:2] : '0;
+  assign word_sel = start ? 4'd1 << address[1:0] : '0;
+  assign wl       = start & write;
+  assign wwl      = start;
+  assign rwl      = start & ~write;
+  assign rgnd     = ~(start & ~write);
+  assign pre      = ~start;
+  assign sae      = start & ~write;
 
-  // standby gates
-  // The levels that idle low come from NOR gates, which leak through PMOS in
-  // series, rather than from AND gates or buffers, whose output inverter leaks
-  // through a single one. For the same reason wwl and sae repeat start and rwl
-  // through a NOR of the complement with itself.
-  logic [1:0] word_n;
-  logic       write_n;
-
-  assign word_n  = ~address[1:0];
-  assign write_n = ~write;
-
-  honbit_seq_nor3 word0 (.a(pre), .b(address[1]), .c(address[0]), .y(word_sel[0]));
-  honbit_seq_nor3 word1 (.a(pre), .b(address[1]), .c(word_n[0]), .y(word_sel[1]));
-  honbit_seq_nor3 word2 (.a(pre), .b(word_n[1]), .c(address[0]), .y(word_sel[2]));
-  honbit_seq_nor3 word3 (.a(pre), .b(word_n[1]), .c(word_n[0]), .y(word_sel[3]));
-  honbit_seq_nor2 wl_gate (.a(pre), .b(write_n), .y(wl));
-  honbit_seq_nor2 wwl_gate (.a(pre), .b(pre), .y(wwl));
-  honbit_seq_nand2 rgnd_gate (.a(start), .b(write_n), .y(rgnd));
-  honbit_seq_nor2 rwl_gate (.a(rgnd), .b(rgnd), .y(rwl));
-  honbit_seq_nor2 sae_gate (.a(rgnd), .b(rgnd), .y(sae));
-
-endmodule
-
-// kept whole through synthesis, so each is exactly one kit gate
-(* keep_hierarchy *)
-module honbit_seq_nor2 (input logic a, b, output logic y);
-  assign y = ~(a | b);
-endmodule
-
-(* keep_hierarchy *)
-module honbit_seq_nor3 (input logic a, b, c, output logic y);
-  assign y = ~(a | b | c);
-endmodule
-
-(* keep_hierarchy *)
-module honbit_seq_nand2 (input logic a, b, output logic y);
-  assign y = ~(a & b);
 endmodule
