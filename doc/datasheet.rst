@@ -67,9 +67,8 @@ Operation
 
 At the rising edge of ``clk`` with ``en`` high the sequencer takes the request
 and sets its access register, which starts the timer. ``addr``, ``we`` and
-``din`` are held by latches that are open while ``clk`` is low, a request is
-asked and no access runs, so they must be stable from their setup time before
-the edge until their hold time after it. The timer then runs the select,
+``din`` are registered at every edge and must be stable from their setup time
+before the edge until their hold time after it. The timer then runs the select,
 release, line, sense, end and restore phases, and clears the access register at
 the end, so back-to-back and repeated requests each start one access. A request
 at an edge where the previous access has not ended is not taken, so the clock

@@ -190,10 +190,10 @@ Findings
      - Standby was 1214 nA: 521 in 32 kit flops, 242 in a timer of kit cells,
        and 5 um RGND sinks.
      - serious
-     - The sequencer keeps three flops and holds the request in eleven
-       latches that are closed in standby, the timer is built from the
-       project's own long-channel devices, and each block has a leakage
-       budget.
+     - The sequencer keeps 14 flops, the timer is built from the project's
+       own long-channel devices, and each block has a leakage budget. Request
+       latches in place of 11 of the flops lost a back-to-back access at
+       ss_cold and were undone; the row stays open.
      - ``standby`` (row ``standby_leakage``) and ``leakage`` with a stretch
        row for each block's budget
    * - 25
