@@ -51,45 +51,20 @@ and column drivers.
 
 ## Results
 
-Every figure below comes from the last full `signoff run signoff/honbit.toml`
-on a clean clone. The bit cell and the 4x4 tile are drawn and extracted in every
-bench that holds them; the other blocks are schematics with estimated wire
-loads, so the rows are marked as on the schematic. `signoff/pending` lists every
-open row with its reason and best figure.
+The table below is the verdict of every row of `signoff/honbit.toml` in the
+last full `signoff run` on a clean clone, written by `scripts/results_table.py`
+from that run's report. The bit cell and the 4x4 tile are drawn and extracted in
+every bench that holds them; the other blocks are schematics with estimated wire
+loads, so the rows say "on the schematic". The model's rows are the model
+against the extracted column. `signoff/pending` lists every open row with its
+reason and best figure, and `doc/datasheet.rst` gives the macro's ports, pin
+timing, operating conditions and plots.
 
-| Row | Figure | Limit | Result | State |
-|---|---|---|---|---|
-| `function_typical` | `march.errors`, tt, 1.2 V | 0 | 0 | met |
-| `function_corners` | `access.errors`, every corner | 0 | 0 at tt and ff_hot; ss_cold, sf_cold and fs_hot stopped on `vref` | open |
-| `function_low_supply` | `march.errors`, every corner, 0.75 V | 0 | 0 at ff_hot; the other four stopped at the end of an access | open |
-| `write_trip_point` | `wtp.wtp_mv`, mean - 3 sigma | at least 100 mV | 14 of 150 samples stopped | open |
-| `hold_snm` | `hold.hsnm_mv`, mean - 3 sigma, extracted cell | at least 70 mV | 256.6 (fs_hot) | met |
-| `half_select_disturb` | `halfsel.disturb_pct` | at most 20% | 4 of 150 samples stopped | open |
-| `read_access` | `read.read_ns`, ss_cold | at most 15 ns | 15.21 | open |
-| `standby_leakage` | `standby.leak_na`, ff_hot, 0.75 V | at most 512 nA | 672.7 | open |
-| `read_energy` | `march.read_energy_pj`, tt, 0.75 V | at most 1.5 pJ | no value (1.27 at ff_hot) | open |
-| `write_energy` | `march.write_energy_pj`, tt, 0.75 V | at most 1.5 pJ | no value (0.92 at ff_hot) | open |
-| `read_access_1v2` (stretch) | `read.read_ns`, tt, 1.2 V | at most 4 ns | 2.32 | met |
-| `function_0v6` (stretch) | `access.errors`, tt, 0.6 V | 0 | 4 | printed |
-| `clock_held_high` | `clkhigh.errors`, fs_hot and sf_cold at 85 C | 0 | 0 | met |
-| `phase_nonoverlap` | `access.nonoverlap_ps` | at least 150 ps | 204.3 (ff_hot); three corners stopped | open |
-| `sense_margin` | `read.sense_margin_ps` | at least 100 ps | 1431 (ff_hot) | met |
-| `sense_swing` | `read.swing_mv` | at least 90 mV | 143.7 (sf_cold) | met |
-| `sampled_read` | `sampled_read.errors`, 30 samples, ss_cold and sf_cold | 0 | 2 of 60 samples stopped | open |
+<!-- results begin -->
+<!-- results end -->
 
-Block leakage at ff, 0.75 V and 85 C (`leakage` and `standby`, stretch rows
-against the architecture's budget): array 129.3 nA (160), drivers with write
-drivers and precharge 207.1 (60), sense amplifiers 20.8 (20), timer 53.8 (30),
-sequencer 261.8 (230). The drawn tile passes DRC, LVS and its read row in
-`signoff/honbit_tile.toml` (SIGNOFF PASS).
-
-The real-number model of the macro and the sequencer's testbench around it are
-described in `doc/model.rst`, with the model's agreement with the extracted
-column at every corner and its records over supply and temperature
-(`make model-records`). The sequencer's reset test and flow and the datasheet
-are not built yet and stand open. The whole CI takes about 44 minutes of wall
-time and 300 CPU-minutes on 8 cores, over its budget of 180; the CPU time of
-every bench is in the design review.
+The drawn tile passes DRC, LVS and its read row in `signoff/honbit_tile.toml`
+(SIGNOFF PASS). The CPU time of every bench is in the design review.
 
 ## Tools
 
@@ -114,6 +89,13 @@ returned against what was written. The run takes about 25 minutes of one core
 The checkout's path must be in lower case, because ngspice lowers the case of
 the paths that it hands to the Icarus tester.
 
+`make plots`, `make pins`, `make model-records` and `make crossings` run the
+single simulations behind the datasheet's plots, its pin timing, the model's
+records and the crossings of the ranges, outside CI, and write their results
+into `doc/`. `make rules` measures the kit's latch-up tie distance and the space
+beside wide metal lines on the drawn cell and tile with a script of the project's
+own, and `make seq-tb` runs the sequencer's testbench around the model.
+
 `make seq-routed` places and routes the sequencer with the stock
 OpenROAD flow in `build/flow` and writes the routed netlist, with its clock tree
 and port buffers, as a subckt of the kit's cells
@@ -129,7 +111,7 @@ what the project imports and calls `make test`.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: bit cell, row and column drivers, write driver, precharge, sense amplifier, access timer |
-| `layout/` | Magic Tcl scripts that draw the bit cell and the 4x4 tile, and the script of the tile's PNG |
+| `layout/` | Magic Tcl scripts that draw the bit cell and the 4x4 tile, the script of the tile's PNG and the own measurement of two kit rules |
 | `spice/` | SPICE levels: tile, array, column periphery, core, macro |
 | `rtl/` | the sequencer in SystemVerilog |
 | `flow/` | configuration, constraints and script of the sequencer's OpenROAD flow |
@@ -137,11 +119,11 @@ what the project imports and calls `make test`.
 | `benches/` | ngspice decks, one per bench, the access-list tester, the march's Icarus top level and the model's testbenches |
 | `tests/cases/` | access lists that the pattern benches play, and the model's typical parameters for the sequencer's testbench |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
-| `crossings/` | configuration of the single runs at the crossings of the ranges |
+| `crossings/` | configuration of the single runs outside CI: the crossings of the ranges and the pin timing |
 | `honbit/` | the measurements that the benches' scripts make, with tests in `tests/` |
 | `scripts/` | netlisting, synthesis and the generators of regular files |
 | `signoff/` | configuration, locked limits and the list of open items |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, model, design review, design notes, crossings and the plots |
 
 The schematics, the core, column and macro levels and the benches are written
 by hand. The tile and array are typed out by `scripts/gen_array.py` and the
