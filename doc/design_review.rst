@@ -90,7 +90,8 @@ Findings
      - Delay cells in the logic would be removed by the flow.
      - serious
      - The logic holds no delay cell.
-     - the OpenROAD flow is not built yet
+     - ``flow`` runs the stock OpenROAD flow on the sequencer (rows
+       ``flow_routed`` and the four slack rows)
    * - 11
      - After a write or read of 0, the M8/M10 nodes of the column load a
        floating BL when WWL rises after the precharge is off.
@@ -107,16 +108,21 @@ Findings
      - A self-timed write can fail on a weak cell when only a static trip point
        is sampled.
      - serious
-     - ``wtp`` applies each WL level for the write pulse of the corner's own
-       timer and counts a flip only if it holds after the access ends.
-     - ``wtp`` with mismatch at every corner (row ``write_trip_point``)
+     - ``wtp`` measures the trip point as the specification defines it, WL
+       ramped with WWL and the real write drivers on, with mismatch at every
+       corner. Its earlier form applied each WL level for the timer's write
+       pulse, at 65 CPU-s a sample against 12, and was replaced.
+     - ``wtp`` (row ``write_trip_point``); the march at 0.75 V writes through
+       each corner's timer without mismatch. A write through the timer with
+       mismatch is not sampled and is listed in ``signoff/pending``
    * - 14
      - The read margin leaves out cell-current mismatch and no bench samples a
        read.
      - serious
-     - Not built yet: a sampled read row with mismatch in read port, timer and
-       sense amplifier.
-     - listed in ``signoff/pending``
+     - A sampled read of the critical column draws cell, replica, timer and
+       sense-amplifier mismatch in one sample.
+     - ``sampled_read`` (row ``sampled_read``, 30 samples at ss_cold and
+       sf_cold)
    * - 15
      - An inverter-chain bitline delay does not follow the NMOS-only bitline
        discharge at sf_cold.
@@ -137,8 +143,8 @@ Findings
      - minor
      - Requests are ignored at the first two rising edges after ``rst_n``
        rises and accepted from the third.
-     - every pattern bench issues its first request at the third edge; the
-       sequencer's own bench is not built yet
+     - every pattern bench issues its first request at the third edge;
+       ``seq_tb`` holds ``en`` high through reset and its release
    * - 18
      - With the word selected in the tails of the four input pairs, an idle
        pair's tail floats during reset, charges to about 1.0 V through its
