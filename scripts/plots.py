@@ -23,7 +23,10 @@ def simulate(bench, corner, out, at=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2", "--out", folder]
     for setting in at:
         command += ["--at", setting]
-    subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
+    # a missed row also ends signoff sim with 1, so each plot checks its own data instead
+    result = subprocess.run(command, stdout=subprocess.DEVNULL)
+    if result.returncode not in (0, 1):
+        raise SystemExit(f"{bench} at {corner}: signoff sim ended with {result.returncode}")
     return folder
 
 
