@@ -1,7 +1,10 @@
 * honbit access: tests/cases/access.vec on the whole macro, sequencer as transistors
 
 * the pattern benches judge logic levels and edges, so the default tolerance serves
-.option reltol=1e-3 klu
+* chgtol is lowered because at 0.75 V the timer's latches move only a few fC, below
+* the default 10 fC, and a step across their regeneration diverged to NaN, from which
+* ngspice does not recover
+.option reltol=1e-3 chgtol=1e-15 klu
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
@@ -15,8 +18,10 @@
 * nine accesses from edge 3 and one idle edge after them
 .param tstop={tstart+14.5*tper}
 .csparam tstop_value={tstop}
-* step limit of a quarter period rather than the 1 ns print step, which costs time points when idle
-.csparam tmax_value={tper/4}
+* step limit of a quarter period rather than the 1 ns print step, which costs time points when idle,
+* and at most 2 ns, because the first step after a clock edge is a tenth of the step before it
+* and a 1 ns step across the edge diverged
+.csparam tmax_value={min(tper/4, 2n)}
 
 * supplies
 vvdd vdd 0 {vdd}

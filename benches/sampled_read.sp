@@ -1,7 +1,10 @@
 * honbit sampled read: the critical column 15 with its drivers, timer, replica and sense amplifier under mismatch
 
 * a read of 1 and a read of 0 at the two edges after reset; the idle drivers load every strobe
-.option reltol=1e-3 klu
+
+* chgtol is lowered because at 0.75 V the timer's latches move only a few fC, below the
+* default 10 fC, and a step across their regeneration diverged to NaN in one sample at sf_cold
+.option reltol=1e-3 chgtol=1e-15 klu
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
@@ -169,6 +172,6 @@ cdout dout 0 10f
 .meas tran supply find v(vdd) at={3*tper}
 
 .control
-tran 1n $&tstop_value uic
+tran 1n $&tstop_value 0 2n uic
 .endc
 .end

@@ -462,3 +462,33 @@ strobes. The sequencer again registers the request in flops at every edge and
 decodes with the gates that synthesis chooses, which gives 14.52 ns and a
 sequencer leakage of 258 nA (``standby``, ff_hot, 0.75 V, 85 C). The access
 register still takes ``en`` directly and is cleared through ``sync[1]``.
+
+Cause of the stops in the pattern benches
+-----------------------------------------
+
+The stops named ``vref`` or "cause unrecorded" are one time step that is too
+long for Newton's method, which then diverges to NaN on every node; each
+shorter retry starts from that iterate, so the step runs down to its minimum.
+The node that ngspice names is only the first of its node list. This was found
+on hand copies of ``access`` at sf_cold and ``march`` at ss_cold: the stop at
+260 ns stayed with an operating-point start, with ``vref`` on a 1 mOhm source,
+with the sense amplifiers replaced by their input capacitance, with the tester
+replaced by PWL sources, with trtol 1, itl4 100, the sparse solver, tighter
+abstol and vntol, and with a lower chgtol alone. Two steps fail. The first step
+after a clock edge's breakpoint is a tenth of the step before it, 1 ns with
+the quarter-period bound, and crosses the whole 100 ps edge and the flops at
+once. At the end of an access the timer's stop latch regenerates within one
+step, and at 0.75 V its nodes move a few fC, below the default chgtol of
+10 fC, so the truncation error never shortens that step. At 1.2 V the charges
+are larger, which is why the runs at 1.2 V went through.
+
+``access`` and the sampled read now bound the step to 2 ns and set chgtol to
+1e-15. ``access`` at sf_cold then runs through with no wrong bit and a
+separation of 754.8 ps (762.1 ps with chgtol 1e-16, 1% away, and twice the
+CPU); ``access`` at ss_cold gave 1493 ps and at tt and 1.2 V 198.5 ps, which
+was 245.5 ps with the default chgtol, so the earlier separations were not
+converged. A run of ``access`` at 0.75 V takes about 6 minutes of one core
+against 4, and a sampled read about 30 s against 20; 30 samples at sf_cold
+then all ran, with no wrong bit. The march at ss_cold and 0.75 V with chgtol
+1e-16 ran through with no wrong bit (1.053 pJ a read, 0.781 pJ a write) in
+2603 s of one core.
