@@ -485,9 +485,9 @@ are larger, which is why the runs at 1.2 V went through.
 ``access`` and the sampled read now bound the step to 2 ns and set chgtol to
 1e-15. ``access`` at sf_cold then runs through with no wrong bit and a
 separation of 754.8 ps (762.1 ps with chgtol 1e-16, 1% away, and twice the
-CPU); ``access`` at ss_cold gave 1493 ps and at tt and 1.2 V 198.5 ps, which
-was 245.5 ps with the default chgtol, so the earlier separations were not
-converged. A run of ``access`` at 0.75 V takes about 6 minutes of one core
+CPU). With chgtol 1e-16, ``access`` at ss_cold gave 1493 ps and at tt and
+1.2 V 198.5 ps, which was 245.5 ps with the default chgtol, so the earlier
+separations were not converged. A run of ``access`` at 0.75 V takes about 6 minutes of one core
 against 4, and a sampled read about 30 s against 20; 30 samples at sf_cold
 then all ran, with no wrong bit. The march at ss_cold and 0.75 V with chgtol
 1e-16 ran through with no wrong bit (1.053 pJ a read, 0.781 pJ a write) in
