@@ -127,6 +127,19 @@ stand open are listed with their reasons in ``signoff/pending``.
 
 .. include:: results.rst
 
+Model and its records
+---------------------
+
+``model/honbit_macro.sv`` is the real-number model for chip-level simulation,
+described in ``doc/model.rst``. Its parameters come from block simulations at
+the corner, and its read access is held within 15% of the extracted column's at
+every corner by the row ``model_read_access``. ``make model-records`` runs it
+where transistors would take too long: a March C- over all 64 words at each
+corner, and the read access, the energy of a read and a write and the standby
+current over the supply at tt and 25 C and over the temperature at tt and
+1.2 V. Its table is ``doc/model_records.txt`` and its plot
+``doc/model_records.png``; these are model figures, not transistor ones.
+
 Area
 ----
 
@@ -160,6 +173,9 @@ runs on the schematic with the extracted cell or tile, no mismatch.
    * - ``honbit_leakage_temp.png``
      - ``make plots``
      - standby leakage of the whole macro at ff and 0.75 V against temperature
+   * - ``model_records.png``
+     - ``make model-records``
+     - read access and energy of the model over supply and temperature
    * - ``honbit_tile4x4.png``
      - ``make doc/honbit_tile4x4.png``
      - drawn 4x4 tile
