@@ -150,8 +150,9 @@ both). The periphery is not drawn.
 Plots
 -----
 
-Each plot is drawn by the make target beside it from single ``signoff sim``
-runs on the schematic with the extracted cell or tile, no mismatch.
+Each plot is drawn by the make target beside it, from single ``signoff sim``
+runs on the schematic with the extracted cell or tile and no mismatch, or from
+the model where the table says so.
 
 .. list-table::
    :header-rows: 1
