@@ -1,7 +1,10 @@
 * honbit clkhigh: tests/cases/clkhigh.vec on the whole macro, the clock held high for 100 us after each access
 
-* the pattern benches judge logic levels and edges, so the default tolerance serves
-.option reltol=1e-3 klu
+* the pattern benches judge logic levels and edges, so the default tolerance serves; the
+* timer's stop latch moves a few fC at 0.75 V, below the default chgtol of 10 fC, so
+* chgtol is lowered for the truncation error to shorten that step (design notes,
+* cause of the stops)
+.option reltol=1e-3 chgtol=1e-15 klu
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
