@@ -492,3 +492,13 @@ against 4, and a sampled read about 30 s against 20; 30 samples at sf_cold
 then all ran, with no wrong bit. The march at ss_cold and 0.75 V with chgtol
 1e-16 ran through with no wrong bit (1.053 pJ a read, 0.781 pJ a write) in
 2603 s of one core.
+
+The clock-held-high bench stopped in the same way at sf_cold and 85 C (267 ns,
+"cause unrecorded"). With chgtol 1e-15 and its 100 ns step bound kept for the
+held stretches, ``signoff sim signoff/honbit.toml clkhigh --corner sf_cold --at
+temp=85`` ran through with no wrong bit in 354 s of one core, so
+``benches/clkhigh.sp`` sets chgtol 1e-15.
+
+The march at ss_cold and 0.75 V with chgtol 1e-15 and the 2 ns step bound of
+``access`` still stopped ("cause unrecorded", 1.11 us, after 714 s of one
+core), so chgtol 1e-15 does not cure the march with its sequencer in Icarus.
