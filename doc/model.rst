@@ -189,9 +189,15 @@ slowest read access from the transistors' ``read_ns`` as a share of the latter.
 Any failed simulation or missing measure ends the bench with an error. One run
 takes about 120 CPU seconds at tt and ff_hot and 135 at ss_cold, of which the
 read bench is about half and the offset run a quarter. The table below comes
-from ``make model-records``; the model is 1.5 to 4.1% slower than the transistors
-at every corner, mostly because the replica trips sooner than its premise of
-cell ports on ``C_replica`` gives.
+from the last ``make model-records`` (25 December 2026, on the present read path
+with the timer's dummy drivers and the shared replica ``RGND``); the model is 7.6
+to 10.9% faster than the transistors at every corner, within the 15% limit and
+outside the 5% aim. In the read bench at ss_cold the replica bitline took
+3.37 ns to reach the detector's trip against 2.13 ns from ``C_replica`` times its
+swing over the replica ports' current, so the model's premise of ports on
+``C_replica`` puts the sense point early; the replica's ``RGND`` sink, which it
+shares, is one cause that was not checked apart. An earlier read path, before
+the dummy drivers, gave 1.5 to 4.1% with the model slower.
 
 .. list-table:: Read access, model against the extracted column
    :header-rows: 1
@@ -201,33 +207,34 @@ cell ports on ``C_replica`` gives.
      - Transistors (ns)
      - ``read_error_pct``
    * - tt, 1.2 V
-     - 2.333
-     - 2.246
-     - 3.81
+     - 2.054
+     - 2.222
+     - 7.57
    * - ss_cold, 0.75 V
-     - 15.325
-     - 14.920
-     - 2.73
+     - 13.134
+     - 14.520
+     - 9.52
    * - ff_hot, 1.32 V
-     - 1.736
-     - 1.668
-     - 4.08
+     - 1.536
+     - 1.664
+     - 7.68
    * - sf_cold, 0.75 V
-     - 9.500
-     - 9.360
-     - 1.50
+     - 8.626
+     - 9.684
+     - 10.92
    * - fs_hot, 0.75 V
-     - 7.804
-     - 7.625
-     - 2.34
+     - 6.836
+     - 7.517
+     - 9.06
 
 The planted fault ``tests/faults/model_read_port_third.patch`` draws and
 netlists the read port at a third of its width. The cell's trip current falls
 from 51.7 to 24.5 uA at tt and from 4.9 to 2.0 uA at ss_cold while the replica
 keeps its own ports, so the model puts the sense point later than the timer
-does. ``read_error_pct`` rises from 3.8 to 19.7% at tt and from 2.7 to 28.9%
-at ss_cold (model bench on a patched copy), and the transistors still read
-right, 3% and 4% slower.
+does. On the earlier read path, ``read_error_pct`` rose from 3.8 to 19.7% at tt
+and from 2.7 to 28.9% at ss_cold (model bench on a patched copy), and the
+transistors still read right, 3% and 4% slower; on the present one the fault is
+run by ``signoff run`` in CI, whose report gives its result.
 
 Sequencer testbench
 -------------------
@@ -261,7 +268,7 @@ ff_hot's own 1.32 V, at tt over the supply (25 C) and at tt over the
 temperature (1.2 V), then runs March C- over all 64 words on the model with each
 point's parameters, and writes ``doc/model_records.txt`` and
 ``doc/model_records.png``. It also copies the parameters of tt at 1.2 V and
-25 C to ``tests/cases/model_tt.params``. The last run took 1496 CPU seconds on
+25 C to ``tests/cases/model_tt.params``. The last run took 1653 CPU seconds on
 2 cores. The table gives the march's wrong bits, the model's slowest read,
 the read bench's ``read_ns`` and their difference, and the model's energies per
 4-bit access and standby leakage.
@@ -283,129 +290,129 @@ the read bench's ``read_ns`` and their difference, and the model's energies per
      - 0.75
      - 25
      - 0
-     - 8.556
-     - 8.379
-     - 2.11
-     - 1.018
-     - 0.726
-     - 34.28
+     - 7.576
+     - 8.369
+     - 9.47
+     - 0.993
+     - 0.707
+     - 34.33
    * - ss_cold
      - 0.75
      - -20
      - 0
-     - 15.325
-     - 14.920
-     - 2.73
-     - 1.001
-     - 0.715
-     - 17.74
+     - 13.134
+     - 14.520
+     - 9.52
+     - 0.977
+     - 0.700
+     - 17.87
    * - ff_hot
      - 0.75
      - 85
      - 0
-     - 5.351
-     - 5.241
-     - 2.10
-     - 1.052
-     - 0.753
-     - 678.68
+     - 4.832
+     - 5.316
+     - 9.11
+     - 1.028
+     - 0.734
+     - 670.83
    * - sf_cold
      - 0.75
      - -20
      - 0
-     - 9.500
-     - 9.360
-     - 1.50
-     - 1.010
-     - 0.720
-     - 22.95
+     - 8.626
+     - 9.684
+     - 10.92
+     - 0.997
+     - 0.703
+     - 22.62
    * - fs_hot
      - 0.75
      - 85
      - 0
-     - 7.804
-     - 7.625
-     - 2.34
-     - 1.025
-     - 0.739
-     - 185.82
+     - 6.836
+     - 7.517
+     - 9.06
+     - 1.000
+     - 0.717
+     - 183.43
    * - ff_hot
      - 1.32
      - 85
      - 0
-     - 1.736
-     - 1.668
-     - 4.08
-     - 3.426
-     - 2.511
-     - 1238.50
+     - 1.536
+     - 1.664
+     - 7.68
+     - 3.373
+     - 2.463
+     - 1219.95
    * - tt
      - 0.90
      - 25
      - 0
-     - 4.633
-     - 4.562
-     - 1.55
-     - 1.495
-     - 1.065
-     - 37.97
+     - 4.108
+     - 4.534
+     - 9.39
+     - 1.458
+     - 1.040
+     - 37.60
    * - tt
      - 1.05
      - 25
      - 0
-     - 3.117
-     - 3.015
-     - 3.38
-     - 2.039
-     - 1.470
-     - 105.32
+     - 2.747
+     - 2.997
+     - 8.35
+     - 1.992
+     - 1.434
+     - 106.78
    * - tt
      - 1.20
      - 25
      - 0
-     - 2.333
-     - 2.246
-     - 3.81
-     - 2.702
-     - 1.970
-     - 139.99
+     - 2.054
+     - 2.222
+     - 7.57
+     - 2.644
+     - 1.926
+     - 141.35
    * - tt
      - 1.32
      - 25
      - 0
-     - 1.944
-     - 1.872
-     - 3.82
-     - 3.312
-     - 2.409
-     - 160.49
+     - 1.711
+     - 1.853
+     - 7.64
+     - 3.248
+     - 2.357
+     - 161.12
    * - tt
      - 1.20
      - -20
      - 0
-     - 2.261
-     - 2.173
-     - 4.05
-     - 2.684
-     - 1.946
-     - 104.31
+     - 1.990
+     - 2.154
+     - 7.62
+     - 2.631
+     - 1.903
+     - 105.69
    * - tt
      - 1.20
      - 85
      - 0
-     - 2.440
-     - 2.342
-     - 4.18
-     - 2.739
-     - 2.001
-     - 358.73
+     - 2.137
+     - 2.313
+     - 7.61
+     - 2.678
+     - 1.956
+     - 352.36
 
 .. image:: model_records.png
 
 Every march of the table reads all 320 words right with the nominal offset.
 The offset run's spread from eight samples is 16 mV at ss_cold and sf_cold,
-30 mV at fs_hot, 43 mV at tt and 1.2 V and 54 mV at ff_hot and 1.32 V, with a
-mean of 3 to 23 mV. At ss_cold, 3 sigma and the mean come to 64 mV, above the
+30 mV at fs_hot, 43 mV at tt and 1.2 V and 55 mV at ff_hot and 1.32 V, with a
+mean of 0.5 to 24 mV. At ss_cold, 3 sigma and the mean come to 64 mV, above the
 37 mV 3-sigma offset that the sense swing row assumes. Eight samples give the
 spread to about 25%, so the figure is an estimate. With ``+offset_sigmas=3``
 the model reads wrong wherever the swing falls short of it.
