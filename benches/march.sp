@@ -2,6 +2,7 @@
 
 * the pattern benches judge logic levels and edges, so the default tolerance serves
 .option reltol=1e-3 klu
+.option method=trap
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
@@ -106,7 +107,15 @@ cdout3 dout3 0 10f
 * starting contents, energy, read data and final contents of the access list
 .include build/benches/march_checks.sp
 
+* below 1 V the timer's latches move only a few fC, under the default chgtol of 10 fC,
+* and a step across their regeneration diverged to NaN, from which ngspice does not
+* recover; at 1.2 V the default runs through in 40% less time
+.csparam low_supply={vdd < 1.0 ? 1 : 0}
+
 .control
+if $&low_supply
+  option chgtol=1e-15
+end
 tran 1n $&tstop_value 0 $&tmax_value uic
 .endc
 .end

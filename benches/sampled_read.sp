@@ -5,6 +5,7 @@
 * chgtol is lowered because at 0.75 V the timer's latches move only a few fC, below the
 * default 10 fC, and a step across their regeneration diverged to NaN in one sample at sf_cold
 .option reltol=1e-3 chgtol=1e-15 klu
+.option method=trap
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p

@@ -502,3 +502,39 @@ temp=85`` ran through with no wrong bit in 354 s of one core, so
 The march at ss_cold and 0.75 V with chgtol 1e-15 and the 2 ns step bound of
 ``access`` still stopped ("cause unrecorded", 1.11 us, after 714 s of one
 core), so chgtol 1e-15 does not cure the march with its sequencer in Icarus.
+
+The march then ran with trapezoidal integration, chgtol 1e-15 below 1 V and the
+step bound of a quarter period (``signoff sim signoff/honbit.toml march``, one
+core each, 25 December 2026): at 0.75 V it ran through with no wrong bit at tt,
+ss_cold, sf_cold, fs_hot and ff_hot, and at tt and 1.2 V with the default chgtol,
+also with no wrong bit. The 2 ns step bound of ``access`` gave the same figures
+at tt and ss_cold in 8 to 13% more time, and at 1.2 V chgtol 1e-15 took 1199 s
+against 723 s. Gear with chgtol 1e-15 took over 25 minutes at tt and 0.75 V
+without finishing. The same march on the schematic tile in place of the
+extracted one stopped at tt and 0.75 V after 1.03 us ("cause unrecorded"), so
+the cure is not robust: it is kept because each signed-off run is repeatable
+and ran through, and a stop in CI voids the row rather than passing it.
+
+The sampled read with trapezoidal integration ran all 60 samples at ss_cold and
+sf_cold with no wrong bit, in 18.8 s of one core a sample on average (21.4 at
+most) against 30 with gear, so ``benches/sampled_read.sp`` uses it. ``access``
+with trapezoidal integration ran at tt, ss_cold, sf_cold and fs_hot with no wrong
+bit in about the time that gear takes, so it keeps gear.
+
+Misses at the crossings and at 0.6 V
+------------------------------------
+
+``make crossings`` (``doc/crossings.rst``) ran every bench with its figures at
+every crossing except two. At ff, 1.32 V and -20 C with R and C bcs, ``access``
+separated the column's WWL rising from the precharge release by only 116.7 ps
+against the 150 ps of ``phase_nonoverlap``: the release is started from the dummy
+column driver, which at the fast cold crossing leads the loaded column line by
+more than at the signed-off corners. It is not mended and is listed in
+``signoff/pending``. At ss, 0.75 V and 85 C, the stretch run at 0.6 V stopped
+("trouble with node vref", 445 ns).
+
+At 0.6 V, ``access`` wrote row 3 of word 1 back to 0 only in part: the four cells
+of that word kept 1 while every read returned the expected word, at tt and 25 C
+and at the crossings sf_hot, fs_cold and both R and C extremes (4 wrong cells
+each). The stretch row ``function_0v6`` is therefore missed; it gates nothing,
+and the sign-off reports it as a note rather than a failure.
