@@ -3,8 +3,9 @@
 * the pattern benches judge logic levels and edges, so the default tolerance serves
 * chgtol is lowered because at 0.75 V the timer's latches move only a few fC, below
 * the default 10 fC, and a step across their regeneration diverged to NaN, from which
-* ngspice does not recover
+* ngspice does not recover; with gear steps the run at ss_cold still stopped on vref
 .option reltol=1e-3 chgtol=1e-15 klu
+.option method=trap
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p

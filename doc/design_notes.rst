@@ -538,3 +538,14 @@ of that word kept 1 while every read returned the expected word, at tt and 25 C
 and at the crossings sf_hot, fs_cold and both R and C extremes (4 wrong cells
 each). The stretch row ``function_0v6`` is therefore missed; it gates nothing,
 and the sign-off reports it as a note rather than a failure.
+
+``access`` with gear steps and chgtol 1e-15 still stopped at ss_cold ("trouble
+with node vref", 473 ns), in a single run and again in CI. With trapezoidal
+steps it ran through at every corner with no wrong bit, so ``benches/access.sp``
+uses them. At ff_hot the separation of the column's WWL from the precharge
+release is 143.3 ps, short of the project's 150 ps. The release stage's
+pull-down at L = 0.4 um in place of 0.25 um gave 174.7 ps at ff_hot and 136.4 ps
+at the ff, 1.32 V, -20 C crossing, with the read at ss_cold unchanged at
+14.51 ns, but in a full CI run the march at sf_cold and 0.75 V then stopped
+("cause unrecorded", 1.11 us), so it was not kept; at L = 0.6 um the read at
+ss_cold stopped on ``vref``. The row stays open.
