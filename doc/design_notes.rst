@@ -518,8 +518,8 @@ and ran through, and a stop in CI voids the row rather than passing it.
 The sampled read with trapezoidal integration ran all 60 samples at ss_cold and
 sf_cold with no wrong bit, in 18.8 s of one core a sample on average (21.4 at
 most) against 30 with gear, so ``benches/sampled_read.sp`` uses it. ``access``
-with trapezoidal integration ran at tt, ss_cold, sf_cold and fs_hot with no wrong
-bit in about the time that gear takes, so it keeps gear.
+with trapezoidal integration ran at tt, ss_cold, sf_cold, fs_hot and ff_hot with
+no wrong bit in about the time that gear takes.
 
 Misses at the crossings and at 0.6 V
 ------------------------------------
