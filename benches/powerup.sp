@@ -2,8 +2,9 @@
 
 * gear integration stopped on node vref once the supply passed about 0.53 V
 * (time step too small), at reltol 1e-3 and 1e-4 alike, so this ramp takes
-* trapezoidal steps
-.option reltol=1e-3 klu method=trap
+* trapezoidal steps; at the first write and read the timer's latches move only a few fC,
+* so chgtol is lowered and the step bounded to 2 ns as in access
+.option reltol=1e-3 chgtol=1e-15 klu method=trap
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
@@ -18,7 +19,7 @@
 .param tstop={tread+tper}
 .csparam tramp_value={tramp}
 .csparam tstop_value={tstop}
-.csparam tmax_value={tper/4}
+.csparam tmax_value={min(tper/4, 2n)}
 
 * supplies and the reference follow one ramp
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -549,3 +549,9 @@ at the ff, 1.32 V, -20 C crossing, with the read at ss_cold unchanged at
 14.51 ns, but in a full CI run the march at sf_cold and 0.75 V then stopped
 ("cause unrecorded", 1.11 us), so it was not kept; at L = 0.6 um the read at
 ss_cold stopped on ``vref``. The row stays open.
+
+The power-up bench stopped in CI on ``vref`` at 708 ns, during its first write at
+0.75 V, with trapezoidal steps and the default chgtol, and again with chgtol
+1e-15 alone (710 ns). With chgtol 1e-15 and the 2 ns step bound of ``access``
+it ran through with every power-up row met (``signoff sim signoff/honbit.toml
+powerup``, 25 December 2026).
