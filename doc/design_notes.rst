@@ -555,3 +555,13 @@ The power-up bench stopped in CI on ``vref`` at 708 ns, during its first write a
 1e-15 alone (710 ns). With chgtol 1e-15 and the 2 ns step bound of ``access``
 it ran through with every power-up row met (``signoff sim signoff/honbit.toml
 powerup``, 25 December 2026).
+
+The model's planted fault (the read port at a third of its width) was not caught
+in CI: the read bench inside the model bench stopped at ss_cold ("timestep too
+small", 397 ns), and a row without a value does not count as a failure. With
+chgtol 1e-15 in the read bench the patched copy ran at every corner, and the
+model stayed within 1.8 to 11.7% of the transistors, inside the 15% limit. On
+the earlier read path the same fault gave 19.7% at tt. The cause of the change
+was not isolated, and the fault is listed in ``signoff/pending``. The read bench
+keeps the default chgtol: with 1e-15 it gave 14.38 ns at ss_cold against 14.52,
+and every read row was met either way.

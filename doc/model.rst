@@ -233,8 +233,12 @@ from 51.7 to 24.5 uA at tt and from 4.9 to 2.0 uA at ss_cold while the replica
 keeps its own ports, so the model puts the sense point later than the timer
 does. On the earlier read path, ``read_error_pct`` rose from 3.8 to 19.7% at tt
 and from 2.7 to 28.9% at ss_cold (model bench on a patched copy), and the
-transistors still read right, 3% and 4% slower; on the present one the fault is
-run by ``signoff run`` in CI, whose report gives its result.
+transistors still read right, 3% and 4% slower. On the present read path the
+fault is no longer caught. In CI the read bench inside the model bench stopped
+at ss_cold with it ("timestep too small", 397 ns), so the row gave no value, and
+with chgtol 1e-15 in the read bench the patched copy ran at every corner and gave
+1.8 to 11.7%, inside the limit. The cause was not isolated; the fault stays in
+the configuration as a listed miss in ``signoff/pending``.
 
 Sequencer testbench
 -------------------
