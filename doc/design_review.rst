@@ -260,10 +260,14 @@ and tile (``signoff/honbit_tile.toml``).
 CPU time of the benches
 -----------------------
 
-Seconds of one core per run in the last full ``signoff run`` of a clean clone on
-this project's 8-core machine (44 minutes of wall time, 300 CPU-minutes in all
-by the shell's count), taken from each run folder's times. The drawn tile is
-extracted in every bench that holds it. Each ngspice run uses one thread.
+Seconds of one core per run in the final CI run of a clean clone on this
+project's 8-thread machine (25 December 2026: 36 minutes of wall time, 233
+CPU-minutes in all by the shell's count), from the analysis time that ngspice
+reports in each run folder (``scripts/bench_times.py``). The ``wtp``, ``halfsel``
+and ``hold`` decks do not report it, so their seconds a sample come from a
+separate ``signoff sim`` of 4 samples at sf_cold under ``time``, sign-off
+overhead included. The drawn tile is extracted in every bench that holds it. Each
+ngspice run uses one thread.
 
 .. list-table::
    :header-rows: 1
@@ -274,58 +278,72 @@ extracted in every bench that holds it. Each ngspice run uses one thread.
      - CPU-minutes
      - Budget per run
    * - ``march``
-     - 6 (tt at 1.2 V; every corner at 0.75 V, four of them stopped)
-     - 762 to 1460
-     - 110
+     - 6 (tt at 1.2 V; every corner at 0.75 V)
+     - 711 to 1189, mean 1029
+     - 102.9
      - 600
-   * - ``wtp``
-     - 150 (30 samples at every corner)
-     - 32 to 67, mean 46
-     - 114
-     - 12
-   * - ``halfsel``
-     - 150 (30 samples at every corner)
-     - 11 to 21, mean 15
-     - 37
-     - 8
    * - ``access``
      - 6 (every corner; tt at 0.6 V)
-     - 114 to 419
-     - 27
+     - 195 to 315, mean 279
+     - 27.9
      - 240
+   * - ``halfsel``
+     - 150 (30 samples at every corner)
+     - 8.1 (4 samples at sf_cold)
+     - 20.2
+     - 8
    * - ``sampled_read``
      - 60 (30 samples at ss_cold and sf_cold)
-     - 15 to 32, mean 21
-     - 21
+     - 14 to 21, mean 18
+     - 17.8
      - 20
+   * - ``wtp``
+     - 150 (30 samples at every corner)
+     - 4.7 (4 samples at sf_cold)
+     - 11.7
+     - 12
    * - ``clkhigh``
      - 2 (fs_hot and sf_cold at 85 C)
-     - 341 and 343
-     - 11
+     - 337 and 339
+     - 11.3
      - 240
+   * - ``model``
+     - 5 (every corner)
+     - 102 to 127, mean 118
+     - 9.8
+     -
    * - ``read``
      - 7
-     - 60 to 82
-     - 8
+     - 42 to 57, mean 50
+     - 5.8
      - 120
+   * - ``powerup``
+     - 1 (tt, 0.75 V)
+     - 189
+     - 3.1
+     -
    * - ``hold``
      - 150 (30 samples at every corner)
-     - under 1
-     - 1
+     - 0.4 (4 samples at sf_cold)
+     - 1.1
      - 1
    * - ``standby``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 55
-     - 1
+     - 38
+     - 0.6
      - 180
    * - ``leakage``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 35
-     - 1
+     - 16
+     - 0.3
      -
 
-The whole CI is over its 180 CPU-minutes. A whole-macro time point evaluates
-about 4,400 PSP devices (about 30 ms a Newton iteration) and an access takes
-about 115 time points, so one march of 52 accesses costs 13 to 24 minutes. The
-runs that stopped at 0.75 V ended early and cost less. This is listed in
-``signoff/pending``.
+The benches above come to about 213 CPU-minutes; the planted faults, the flow,
+the logic benches, the extractions and the build take the remaining 20, by
+difference. The whole
+CI is over its 180 CPU-minutes, and on a 2-core machine its 233 CPU-minutes
+would take at least 117 minutes of the 120 allowed. The march is the largest
+part: below 1 V it needs chgtol 1e-15 to run through (at 1.2 V the same setting
+took 1199 s against 723 s), and a whole-macro time point evaluates about 4,400
+PSP devices.
+This is listed in ``signoff/pending``.

@@ -2,7 +2,11 @@
 """Writes the table of every spec row and planted fault of a signoff run as reStructuredText."""
 import argparse
 import json
+import re
 import sys
+
+# the sign-off prints stretch rows as notes, since they gate nothing
+STRETCH = re.compile(r"^stretch row (\w+), (met|missed) on the (\w+): (.+)$")
 
 
 def rows(report):
@@ -14,6 +18,11 @@ def rows(report):
         if item["name"] == "corners":
             continue
         table.append((item["name"], item["status"], item["text"]))
+    for note in checks["spec"].get("notes", []):
+        match = STRETCH.match(note)
+        if match:
+            name, verdict, netlist, text = match.groups()
+            table.append((name, f"stretch, {verdict}", f"{text} (on the {netlist})"))
     for item in checks.get("faults", {}).get("items", []):
         table.append((f"fault {item['name']}", item["status"], item["text"]))
     if not table:

@@ -41,3 +41,16 @@ def test_readme_table_between_markers():
     assert "stale table" not in text and "| `standby_leakage` | fail |" in text and text.endswith("b\n")
     with pytest.raises(SystemExit):
         replace_between("no markers", table)
+
+
+def test_stretch_rows_from_the_notes():
+    report = {"checks": {"spec": {
+        "items": [{"name": "read_access", "status": "pass", "text": "14.5 ns"}],
+        "notes": ["read_access: the specification sets read access",
+                  "stretch row function_0v6, missed on the schematic: 4 bits (at most 0) at tt",
+                  "stretch row leakage_array, met on the schematic: 129.3 nA (at most 160) at ff_hot"],
+    }}}
+    table = rows(report)
+    assert table[1] == ("function_0v6", "stretch, missed", "4 bits (at most 0) at tt (on the schematic)")
+    assert table[2][:2] == ("leakage_array", "stretch, met")
+    assert len(table) == 3
