@@ -507,7 +507,8 @@ The march then ran with trapezoidal integration, chgtol 1e-15 below 1 V and the
 step bound of a quarter period (``signoff sim signoff/honbit.toml march``, one
 core each, 25 December 2026): at 0.75 V it ran through with no wrong bit at tt,
 ss_cold, sf_cold, fs_hot and ff_hot, and at tt and 1.2 V with the default chgtol,
-also with no wrong bit. The 2 ns step bound of ``access`` gave the same figures
+also with no wrong bit, as it did again in the final CI run with chgtol set in
+the deck's control block. The 2 ns step bound of ``access`` gave the same figures
 at tt and ss_cold in 8 to 13% more time, and at 1.2 V chgtol 1e-15 took 1199 s
 against 723 s. Gear with chgtol 1e-15 took over 25 minutes at tt and 0.75 V
 without finishing. The same march on the schematic tile in place of the
