@@ -1,7 +1,9 @@
 * honbit read: tests/cases/read.vec on the critical column 15 with the core's full strobe loads
 
 * the pattern benches judge logic levels and edges, so the default tolerance serves
-.option reltol=1e-3 klu
+* chgtol is lowered because at 0.75 V the timer's latches move only a few fC, below
+* the default 10 fC; with a read port a third as wide the run at ss_cold stopped on vref
+.option reltol=1e-3 chgtol=1e-15 klu
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
