@@ -8,7 +8,8 @@ from honbit.curves import MeasureError, text_lines
 MEASURE = re.compile(r"^\.meas\s+tran\s+(\w+)\s", re.IGNORECASE)
 RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 READ = re.compile(r"^rd(\d+)_b(\d)_e([01])$")
-CELL = re.compile(r"^q(\d+)_(\d+)_e([01])$")
+# a cell checked after more than one access carries the access, as in q14_15_e0_a2
+CELL = re.compile(r"^q(\d+)_(\d+)_e([01])(?:_a\d+)?$")
 ENERGY = re.compile(r"^e([wr])(\d+)$")
 BITLINE = re.compile(r"^bl_(\d+)_e([01])$")
 

@@ -38,6 +38,14 @@ def test_undecided_level_is_an_error():
     assert judge(NAMES, results(rd01_b1_e0=0.6))["read_errors"] == 1
 
 
+def test_cell_checked_after_each_access():
+    names = NAMES + ["q15_15_e0_a1", "q15_15_e1_a2"]
+    assert judge(names, results(q15_15_e0_a1=0.0, q15_15_e1_a2=0.75, supply=0.75))["cell_errors"] == 0
+    assert judge(names, results(q15_15_e0_a1=0.75, q15_15_e1_a2=0.75, supply=0.75))["cell_errors"] == 1
+    with pytest.raises(MeasureError):
+        judge(names, results(q15_15_e0_a1=0.0))
+
+
 def test_nonoverlap_takes_the_smallest_separation():
     names = NAMES + ["no_a", "no_b"]
     assert judge(names, results(no_a=2e-10, no_b=1.5e-10))["nonoverlap_ps"] == pytest.approx(150)
