@@ -200,7 +200,10 @@ cdout dout 0 10f
 .meas tran q15_15_e1_a2 find v(q15) at={3*tper-tedge}
 .meas tran supply find v(vdd) at={3*tper-tedge}
 
+* steps of at most 0.5 ns, because a step of about 0.5 ns across the flip of the written cell
+* and the regeneration of the timer's latches diverged in 3 of 60 samples with the read's 2 ns
+* bound, and in 1 of 30 with 1 ns
 .control
-tran 1n $&tstop_value 0 2n uic
+tran 1n $&tstop_value 0 0.5n uic
 .endc
 .end
