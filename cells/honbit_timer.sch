@@ -98,8 +98,8 @@ C {lab_pin.sym} 600 1350 0 1 {name=l35 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 1450 0 0 {name=M23 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 1450 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 600 1480 0 0 {name=l37 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1460 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {one WWL column: 16 cells, 38 fF with the gates that follow} 900 1450 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1460 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {one WWL column (16 cells, 38 fF with the gates that follow) and 10 fF more, so that the release trails every real WWL by 150 ps at ff, 1.32 V, -20 C} 900 1450 0 0 0.16 0.16 {}
 C {lab_pin.sym} 840 1490 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 1320 0 0 {name=l39 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1350 0 0 {name=M24 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

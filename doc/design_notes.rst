@@ -564,5 +564,90 @@ chgtol 1e-15 in the read bench the patched copy ran at every corner, and the
 model stayed within 1.8 to 11.7% of the transistors, inside the 15% limit. On
 the earlier read path the same fault gave 19.7% at tt. The cause of the change
 was not isolated, and the fault is listed in ``signoff/pending``. The read bench
-keeps the default chgtol: with 1e-15 it gave 14.38 ns at ss_cold against 14.52,
-and every read row was met either way.
+kept the default chgtol then: with 1e-15 it gave 14.38 ns at ss_cold against
+14.52, and every read row was met either way.
+
+Looser tolerances in the march
+------------------------------
+
+The march is the largest part of the CI time (103 of 233 CPU-minutes in the final
+CI run of 25 December 2026). Variants of the march deck were run on the first
+13 accesses at ss_cold and 0.75 V (the deck of that CI run cut at 16 periods,
+one core each, ``.option acct``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - CPU s
+     - Time points
+     - Result
+   * - as signed off
+     - 245
+     - 2519
+     - ran through
+   * - vntol 1e-4
+     - 133
+     - 1052
+     - stopped in the fifth write
+   * - abstol 1e-10
+     - 236
+     - 2479
+     - ran through
+   * - reltol 2e-3
+     - 181
+     - 1504
+     - ran through, energies within 0.6%
+   * - xtrtol 15 in place of 7
+     - 205
+     - 1656
+     - ran through, energies within 0.6%
+   * - step bound of half a period
+     - 249
+     - 2518
+     - ran through
+   * - ``bypass=1``
+     - 287
+     - 2519
+     - ran through; run beside other work, so its time is not comparable
+
+On 29 periods, reltol 2e-3 with xtrtol 15, reltol 2e-3 with xtrtol 10 and reltol
+3e-3 alone all stopped ("timestep too small", 308 ns). ``set xtrtol=15`` in the
+deck's control block was then run on the whole march at every corner
+(``signoff sim signoff/honbit.toml march``): the runs at tt and 1.2 V (101 ns),
+ss_cold (713 ns), fs_hot (787 ns) and ff_hot (543 ns) stopped, so no looser
+tolerance was kept. Matrix load, which is the PSP evaluation of about 4,300
+devices, is 89% of a run's time; the march holds the whole macro, so its cost
+is not cut further and ``ci_time`` stays open.
+
+A self-timed read keeps its time with a narrow cell port
+--------------------------------------------------------
+
+With chgtol 1e-15 in the read bench, the model's planted fault (the bit cell's
+read port at a third of its width) ran through at ss_cold: ``read_ns`` 14.49
+against 14.38 without it, and a swing of 16.8 mV against 149.5 mV
+(``signoff sim signoff/honbit.toml read --corner ss_cold`` on a patched copy).
+The sense point comes from the replica, which the fault leaves as it is, so the
+access time hardly moves and only the swing shows the fault; the model, which
+takes the read time from the same timer, stays within 15%. The fault stays in
+the configuration as a listed miss. A second fault narrows the replica's own read
+ports to a third: the sense amplifiers then fire late, and the read at ss_cold
+took 16.71 ns against the 15 ns of ``read_access``, which catches it. The read
+bench now sets chgtol 1e-15 like the other pattern benches; every read row was
+met at every corner with it (``read_ns`` 14.38 at ss_cold, swings 142.4 to
+260.1 mV, sense margins 1381 to 12140 ps).
+
+Release behind a heavier dummy column
+-------------------------------------
+
+The precharge release follows the timer's dummy column driver, whose output
+carried one WWL column (38 fF). At ff_hot the real column's WWL crossed half
+the supply only 143.3 ps before the release, and at the ff, 1.32 V, -20 C
+crossing 116.7 ps, against the 150 ps of ``phase_nonoverlap``. The dummy now
+carries 10 fF more (48 fF). With 5 fF more, ``access`` gave 172.9 ps at ff_hot
+and 143.4 ps at the cold crossing; with 10 fF, 202.2 ps at ff_hot and 168.4 ps
+at the crossing, and at tt, ss_cold, sf_cold and fs_hot 281.5, 1908, 1017 and
+943.1 ps, every run with no wrong bit. The read at ss_cold stayed at 14.38 ns,
+and the whole march ran through at every corner with no wrong bit (``signoff
+sim signoff/honbit.toml access read march``, 25 December 2026). The longer
+release pull-down tried before for the same row is not needed.
