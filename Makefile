@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: plots pins rules all cells seq seq-routed benches layout sim test unit signoff pending crossings model-records seq-tb clean
 
-all: cells seq benches layout
+all: cells seq seq-routed benches layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -19,14 +19,20 @@ seq: build/seq/honbit_seq.spice
 build/seq/honbit_seq.spice: rtl/honbit_seq.sv scripts/synth_seq.sh scripts/seq_spice.sh
 	scripts/synth_seq.sh build/seq
 
-# the sequencer placed and routed by the stock flow, with its clock tree and port
-# buffers, as a subckt of the kit's cells in the synthesised netlist's form
-seq-routed: build/flow/honbit_seq_routed.spice
+# the sequencer placed and routed by the stock flow, with its clock tree, as a subckt of
+# the kit's cells in the synthesised netlist's form; the benches run this one
+seq-routed: build/seq/honbit_seq_routed.spice
 
-build/flow/results/ihp-sg13g2/honbit_seq/base/6_final.v: build/seq/honbit_seq.spice flow/run_flow.sh flow/config.mk flow/constraint.sdc
-	flow/run_flow.sh
+# the flow bench of signoff clears build/flow as it starts, so make runs its own copy
+# of the flow in build/seq/flow
+SEQ_FLOW := build/seq/flow
+SEQ_FINAL := $(SEQ_FLOW)/results/ihp-sg13g2/honbit_seq/base/6_final.v
 
-build/flow/honbit_seq_routed.spice: build/flow/results/ihp-sg13g2/honbit_seq/base/6_final.v scripts/seq_spice.sh
+$(SEQ_FINAL): build/seq/honbit_seq.spice flow/run_flow.sh flow/config.mk flow/constraint.sdc \
+  flow/make_tracks.tcl flow/fastroute.tcl flow/report.tcl
+	flow/run_flow.sh $(SEQ_FLOW)
+
+build/seq/honbit_seq_routed.spice: $(SEQ_FINAL) scripts/seq_spice.sh
 	scripts/seq_spice.sh $< $@
 
 # drawn bit cell and tile

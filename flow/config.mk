@@ -15,6 +15,10 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 8
 export PLACE_DENSITY = 0.60
 
+# The ports are left unbuffered, because the 45 port buffers drew about 150 nA from
+# vddd in standby at ff, 0.75 V and 85 C.
+export DONT_BUFFER_PORTS = 1
+
 # the Liberty fanout limit of 8 holds for the clock tree as well
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
