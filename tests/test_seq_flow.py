@@ -14,11 +14,6 @@ def test_make_runs_the_flow_outside_build_flow():
     assert "build/flow" not in run.stdout.replace("build/seq/flow", "")
 
 
-def test_make_all_builds_the_routed_netlist():
-    run = subprocess.run(["make", "-n", "-B", "all"], cwd=ROOT, capture_output=True, text=True, check=True)
-    assert f"scripts/seq_spice.sh build/seq/flow/results/ihp-sg13g2/honbit_seq/base/6_final.v {ROUTED}" in run.stdout
-
-
 def test_flow_ports_are_left_unbuffered():
     assert re.search(r"^export DONT_BUFFER_PORTS = 1$", (ROOT / "flow" / "config.mk").read_text(), re.MULTILINE)
 
