@@ -1,6 +1,9 @@
 * honbit model path: sequencer, timer, all row drivers and column peripheries and the sense amplifiers, a write and a read of row 15, word 3
 
-.option reltol=1e-3 klu
+* chgtol is lowered because at 0.75 V the timer's latches move only a few fC, below the
+* default 10 fC; with the default the run at fs_hot stopped on vref
+.option reltol=1e-3 chgtol=1e-15 klu
+.option method=trap
 
 .param tper={vdd > 1.0 ? 8n : 40n}
 .param tedge=100p
