@@ -651,3 +651,38 @@ at the crossing, and at tt, ss_cold, sf_cold and fs_hot 281.5, 1908, 1017 and
 and the whole march ran through at every corner with no wrong bit (``signoff
 sim signoff/honbit.toml access read march``, 25 December 2026). The longer
 release pull-down tried before for the same row is not needed.
+
+Routed sequencer in the benches
+-------------------------------
+
+The flow's port buffers (45 buf_1 and one buf_16, an upsized input buffer on
+``addr[0]``) drew about 150 nA from ``vddd`` in standby, so the flow now leaves
+the ports unbuffered (60 cells; no route violation, setup slack 3.096 and
+3.045 ns, hold slack 0.296 and 0.125 ns at the slow and fast corners). With
+that netlist in the benches, on the timer before the heavier dummy column,
+every function, clock-held-high and power-up row was met, but the read at
+ss_cold took 16.31 ns against the 15 ns of ``read_access`` (14.52 ns with the
+synthesised netlist) and standby rose to 661.4 nA (sequencer 318.5). The sense
+enable came 1.79 ns later: the two buf_4 stages of the clock tree and the
+fanout buffer that the flow puts on ``start``, which drives nine loads against
+the Liberty limit of eight. A clock tree of buf_1 gave 16.83 ns and 633.5 nA.
+The benches keep the synthesised sequencer, and ``sequencer_flow`` stays open.
+
+Sampled write
+-------------
+
+``sampled_write`` runs the critical column of the sampled read through two
+writes (0 into row 14, which holds 1, then 1 into row 15, which holds 0) from
+the timer's own pulse, with mismatch in every device, and checks all 16 cells of
+the column before the next edge. With the sampled read's 2 ns step bound, 3 of
+60 samples stopped on ``vref`` while a written cell flipped and a timer latch
+regenerated in one step of about 0.5 ns; with a 1 ns bound one sample still
+stopped, and with 0.5 ns all 60 ran, for about 8% more iterations. On the
+present timer all 60 samples at ss_cold and sf_cold wrote with no wrong cell
+(``signoff sim signoff/honbit.toml sampled_read sampled_write``, 25 December
+2026), as did the sampled read.
+
+The model's path bench stopped at fs_hot on ``vref`` after the dummy column
+was made heavier; with chgtol 1e-15 and trapezoidal steps, as in the other
+timer benches, the model bench ran at every corner, 6.9 to 10.7% from the
+transistors.

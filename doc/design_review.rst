@@ -112,9 +112,11 @@ Findings
        ramped with WWL and the real write drivers on, with mismatch at every
        corner. Its earlier form applied each WL level for the timer's write
        pulse, at 65 CPU-s a sample against 12, and was replaced.
-     - ``wtp`` (row ``write_trip_point``); the march at 0.75 V writes through
-       each corner's timer without mismatch. A write through the timer with
-       mismatch is not sampled and is listed in ``signoff/pending``
+     - ``wtp`` (row ``write_trip_point``); ``sampled_write`` writes 0 into a 1
+       and 1 into a 0 in the critical column through the timer's own pulse,
+       with cell, driver and timer mismatch, and checks every cell of the column
+       after each write (row ``sampled_write``, 30 samples at ss_cold and
+       sf_cold)
    * - 14
      - The read margin leaves out cell-current mismatch and no bench samples a
        read.
@@ -135,9 +137,10 @@ Findings
        clock tree and port buffers.
      - serious
      - ``make seq-routed`` writes the sequencer routed by the stock flow, with
-       its clock tree and port buffers, as a subckt of the kit's cells; the
-       benches still run the synthesised netlist.
-     - listed in ``signoff/pending``
+       its clock tree and with the ports left unbuffered, as a subckt of the
+       kit's cells. With it the read at ss_cold took 16.31 ns against 15, so
+       the benches still run the synthesised netlist.
+     - listed in ``signoff/pending`` with the figures of the routed netlist
    * - 17
      - The first request accepted after reset is not stated from the pin.
      - minor
