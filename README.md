@@ -139,10 +139,11 @@ beside wide metal lines on the drawn cell and tile with a script of the project'
 own, and `make seq-tb` runs the sequencer's testbench around the model.
 
 `make seq-routed` places and routes the sequencer with the stock
-OpenROAD flow in `build/flow` and writes the routed netlist, with its clock tree
-and port buffers, as a subckt of the kit's cells
-(`build/flow/honbit_seq_routed.spice`). The transistor benches still run the
-synthesised netlist.
+OpenROAD flow in `build/seq/flow`, with the ports left unbuffered, and writes the
+routed netlist with its clock tree as a subckt of the kit's cells
+(`build/seq/honbit_seq_routed.spice`). The transistor benches still run the
+synthesised netlist, because the routed one takes the read at ss_cold to 16.31 ns
+(`signoff/pending`).
 
 `make test` builds everything, runs the unit tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. `.ci/run` installs
