@@ -686,3 +686,9 @@ The model's path bench stopped at fs_hot on ``vref`` after the dummy column
 was made heavier; with chgtol 1e-15 and trapezoidal steps, as in the other
 timer benches, the model bench ran at every corner, 6.9 to 10.7% from the
 transistors.
+
+``make crossings`` was run again on the present timer (25 December 2026,
+``doc/crossings.rst``). Every locked and project row held at every crossing,
+``phase_nonoverlap`` at 168.4 ps at the ff, 1.32 V, -20 C crossing. The stretch
+runs at 0.6 V stopped on ``vref`` at ss_hot, sf_hot and fs_cold and missed by 4
+bits at tt with R and C at either extreme.
