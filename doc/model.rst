@@ -190,9 +190,10 @@ Any failed simulation or missing measure ends the bench with an error. One run
 takes about 120 CPU seconds at tt and ff_hot and 135 at ss_cold, of which the
 read bench is about half and the offset run a quarter. The table below comes
 from the last ``make model-records`` (25 December 2026, on the present read path
-with the timer's dummy drivers and the shared replica ``RGND``); the model is 7.6
-to 10.9% faster than the transistors at every corner, within the 15% limit and
-outside the 5% aim. In the read bench at ss_cold the replica bitline took
+with the timer's dummy drivers, the shared replica ``RGND`` and the heavier dummy
+WWL column); the model is 6.9 to 10.7% faster than the transistors at every
+corner, within the 15% limit and outside the 5% aim. In the read bench at
+ss_cold, before the dummy column was made heavier, the replica bitline took
 3.37 ns to reach the detector's trip against 2.13 ns from ``C_replica`` times its
 swing over the replica ports' current, so the model's premise of ports on
 ``C_replica`` puts the sense point early; the replica's ``RGND`` sink, which it
@@ -207,25 +208,25 @@ the dummy drivers, gave 1.5 to 4.1% with the model slower.
      - Transistors (ns)
      - ``read_error_pct``
    * - tt, 1.2 V
-     - 2.054
-     - 2.222
-     - 7.57
+     - 2.053
+     - 2.211
+     - 7.16
    * - ss_cold, 0.75 V
-     - 13.134
-     - 14.520
-     - 9.52
+     - 13.055
+     - 14.380
+     - 9.19
    * - ff_hot, 1.32 V
-     - 1.536
-     - 1.664
-     - 7.68
+     - 1.541
+     - 1.656
+     - 6.94
    * - sf_cold, 0.75 V
-     - 8.626
-     - 9.684
-     - 10.92
+     - 8.514
+     - 9.530
+     - 10.66
    * - fs_hot, 0.75 V
-     - 6.836
-     - 7.517
-     - 9.06
+     - 6.793
+     - 7.419
+     - 8.43
 
 The planted fault ``tests/faults/model_read_port_third.patch`` draws and
 netlists the read port at a third of its width. The cell's trip current falls
@@ -234,11 +235,14 @@ keeps its own ports, so the model puts the sense point later than the timer
 does. On the earlier read path, ``read_error_pct`` rose from 3.8 to 19.7% at tt
 and from 2.7 to 28.9% at ss_cold (model bench on a patched copy), and the
 transistors still read right, 3% and 4% slower. On the present read path the
-fault is no longer caught. In CI the read bench inside the model bench stopped
-at ss_cold with it ("timestep too small", 397 ns), so the row gave no value, and
-with chgtol 1e-15 in the read bench the patched copy ran at every corner and gave
-1.8 to 11.7%, inside the limit. The cause was not isolated; the fault stays in
-the configuration as a listed miss in ``signoff/pending``.
+fault is not caught. The read is self-timed from the replica, which the fault
+leaves as it is: on a patched copy the read at ss_cold took 14.49 ns against
+14.38 and its swing fell from 149.5 to 16.8 mV, and the model, which takes the
+read time from the same timer, stayed within 1.8 to 11.7% at every corner. The
+fault stays in the configuration as a listed miss in ``signoff/pending``. A
+second fault, ``tests/faults/timer_replica_ports_third.patch``, narrows the
+replica's own read ports to a third, which takes the read at ss_cold to
+16.71 ns, and ``read_access`` catches it.
 
 Sequencer testbench
 -------------------
@@ -272,8 +276,8 @@ ff_hot's own 1.32 V, at tt over the supply (25 C) and at tt over the
 temperature (1.2 V), then runs March C- over all 64 words on the model with each
 point's parameters, and writes ``doc/model_records.txt`` and
 ``doc/model_records.png``. It also copies the parameters of tt at 1.2 V and
-25 C to ``tests/cases/model_tt.params``. The last run took 1653 CPU seconds on
-2 cores. The table gives the march's wrong bits, the model's slowest read,
+25 C to ``tests/cases/model_tt.params``. The last run took about 26 minutes of
+wall time on 2 cores, beside other runs. The table gives the march's wrong bits, the model's slowest read,
 the read bench's ``read_ns`` and their difference, and the model's energies per
 4-bit access and standby leakage.
 
@@ -294,122 +298,122 @@ the read bench's ``read_ns`` and their difference, and the model's energies per
      - 0.75
      - 25
      - 0
-     - 7.576
-     - 8.369
-     - 9.47
-     - 0.993
-     - 0.707
-     - 34.33
+     - 7.485
+     - 8.277
+     - 9.56
+     - 1.002
+     - 0.717
+     - 42.97
    * - ss_cold
      - 0.75
      - -20
      - 0
-     - 13.134
-     - 14.520
-     - 9.52
-     - 0.977
-     - 0.700
-     - 17.87
+     - 13.055
+     - 14.380
+     - 9.19
+     - 0.991
+     - 0.711
+     - 24.00
    * - ff_hot
      - 0.75
      - 85
      - 0
-     - 4.832
-     - 5.316
-     - 9.11
-     - 1.028
-     - 0.734
-     - 670.83
+     - 4.816
+     - 5.252
+     - 8.29
+     - 1.040
+     - 0.742
+     - 675.74
    * - sf_cold
      - 0.75
      - -20
      - 0
-     - 8.626
-     - 9.684
-     - 10.92
-     - 0.997
-     - 0.703
-     - 22.62
+     - 8.514
+     - 9.530
+     - 10.66
+     - 1.002
+     - 0.713
+     - 22.06
    * - fs_hot
      - 0.75
      - 85
      - 0
-     - 6.836
-     - 7.517
-     - 9.06
-     - 1.000
-     - 0.717
-     - 183.43
+     - 6.793
+     - 7.419
+     - 8.43
+     - 1.013
+     - 0.727
+     - 178.41
    * - ff_hot
      - 1.32
      - 85
      - 0
-     - 1.536
-     - 1.664
-     - 7.68
-     - 3.373
-     - 2.463
-     - 1219.95
+     - 1.541
+     - 1.656
+     - 6.94
+     - 3.389
+     - 2.478
+     - 1254.81
    * - tt
      - 0.90
      - 25
      - 0
-     - 4.108
-     - 4.534
-     - 9.39
-     - 1.458
-     - 1.040
-     - 37.60
+     - 4.089
+     - 4.482
+     - 8.78
+     - 1.475
+     - 1.055
+     - 28.29
    * - tt
      - 1.05
      - 25
      - 0
-     - 2.747
-     - 2.997
-     - 8.35
-     - 1.992
-     - 1.434
-     - 106.78
+     - 2.734
+     - 2.967
+     - 7.86
+     - 2.020
+     - 1.454
+     - 44.32
    * - tt
      - 1.20
      - 25
      - 0
-     - 2.054
-     - 2.222
-     - 7.57
-     - 2.644
-     - 1.926
-     - 141.35
+     - 2.053
+     - 2.211
+     - 7.16
+     - 2.667
+     - 1.937
+     - 194.33
    * - tt
      - 1.32
      - 25
      - 0
-     - 1.711
-     - 1.853
-     - 7.64
-     - 3.248
-     - 2.357
-     - 161.12
+     - 1.713
+     - 1.843
+     - 7.04
+     - 3.265
+     - 2.376
+     - 145.61
    * - tt
      - 1.20
      - -20
      - 0
-     - 1.990
-     - 2.154
-     - 7.62
-     - 2.631
-     - 1.903
-     - 105.69
+     - 1.992
+     - 2.144
+     - 7.09
+     - 2.653
+     - 1.924
+     - 136.67
    * - tt
      - 1.20
      - 85
      - 0
      - 2.137
-     - 2.313
-     - 7.61
-     - 2.678
-     - 1.956
-     - 352.36
+     - 2.300
+     - 7.10
+     - 2.703
+     - 1.966
+     - 380.88
 
 .. image:: model_records.png
 
