@@ -119,7 +119,8 @@ their results are in ``doc/crossings.rst``. Every row held at every crossing;
 the column's WWL and the precharge release are 168.4 ps apart at ff, 1.32 V and
 -20 C, the closest case, against the 150 ps that the project holds them to.
 Below 0.75 V the macro is not specified: at 0.6 V and
-25 C a write of 0 into one word failed at tt and at several crossings.
+25 C a write of 0 into one word failed at tt and at the crossings with R and C
+at either extreme, and the run stopped at three other crossings.
 
 Results
 -------
