@@ -264,13 +264,14 @@ CPU time of the benches
 -----------------------
 
 Seconds of one core per run in the final CI run of a clean clone on this
-project's 8-thread machine (25 December 2026: 36 minutes of wall time, 233
+project's 8-thread machine (25 December 2026: 46.5 minutes of wall time, 286
 CPU-minutes in all by the shell's count), from the analysis time that ngspice
 reports in each run folder (``scripts/bench_times.py``). The ``wtp``, ``halfsel``
 and ``hold`` decks do not report it, so their seconds a sample come from a
 separate ``signoff sim`` of 4 samples at sf_cold under ``time``, sign-off
-overhead included. The drawn tile is extracted in every bench that holds it. Each
-ngspice run uses one thread.
+overhead included, on the circuit of the CI run before (233 CPU-minutes); their
+decks and the blocks they hold did not change since. The drawn tile is extracted
+in every bench that holds it. Each ngspice run uses one thread.
 
 .. list-table::
    :header-rows: 1
@@ -282,48 +283,53 @@ ngspice run uses one thread.
      - Budget per run
    * - ``march``
      - 6 (tt at 1.2 V; every corner at 0.75 V)
-     - 711 to 1189, mean 1029
-     - 102.9
+     - 725 to 1243, mean 1096
+     - 109.6
      - 600
    * - ``access``
      - 6 (every corner; tt at 0.6 V)
-     - 195 to 315, mean 279
-     - 27.9
+     - 221 to 314, mean 282
+     - 28.2
      - 240
+   * - ``sampled_read``
+     - 60 (30 samples at ss_cold and sf_cold)
+     - 19 to 32, mean 23
+     - 22.8
+     - 20
    * - ``halfsel``
      - 150 (30 samples at every corner)
      - 8.1 (4 samples at sf_cold)
      - 20.2
      - 8
-   * - ``sampled_read``
+   * - ``sampled_write``
      - 60 (30 samples at ss_cold and sf_cold)
-     - 14 to 21, mean 18
-     - 17.8
-     - 20
+     - 13 to 22, mean 15
+     - 15.3
+     -
+   * - ``model``
+     - 5 (every corner)
+     - 161 to 191, mean 173
+     - 14.4
+     -
+   * - ``clkhigh``
+     - 2 (fs_hot and sf_cold at 85 C)
+     - 416 and 429
+     - 14.1
+     - 240
+   * - ``read``
+     - 7
+     - 89 to 115, mean 102
+     - 11.9
+     - 120
    * - ``wtp``
      - 150 (30 samples at every corner)
      - 4.7 (4 samples at sf_cold)
      - 11.7
      - 12
-   * - ``clkhigh``
-     - 2 (fs_hot and sf_cold at 85 C)
-     - 337 and 339
-     - 11.3
-     - 240
-   * - ``model``
-     - 5 (every corner)
-     - 102 to 127, mean 118
-     - 9.8
-     -
-   * - ``read``
-     - 7
-     - 42 to 57, mean 50
-     - 5.8
-     - 120
    * - ``powerup``
      - 1 (tt, 0.75 V)
-     - 189
-     - 3.1
+     - 233
+     - 3.9
      -
    * - ``hold``
      - 150 (30 samples at every corner)
@@ -332,21 +338,23 @@ ngspice run uses one thread.
      - 1
    * - ``standby``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 38
-     - 0.6
+     - 39
+     - 0.7
      - 180
    * - ``leakage``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 16
-     - 0.3
+     - 21
+     - 0.4
      -
 
-The benches above come to about 213 CPU-minutes; the planted faults, the flow,
-the logic benches, the extractions and the build take the remaining 20, by
-difference. The whole
-CI is over its 180 CPU-minutes, and on a 2-core machine its 233 CPU-minutes
-would take at least 117 minutes of the 120 allowed. The march is the largest
-part: below 1 V it needs chgtol 1e-15 to run through (at 1.2 V the same setting
-took 1199 s against 723 s), and a whole-macro time point evaluates about 4,400
-PSP devices.
-This is listed in ``signoff/pending``.
+The benches above come to about 254 CPU-minutes; the planted faults, the flow,
+the logic benches, the extractions and the build take the remaining 32, by
+difference. The whole CI is over its 180 CPU-minutes, and on a 2-core machine
+its 286 CPU-minutes would take at least 143 minutes against the 120 allowed.
+Against the CI run before, the sampled write is new (15.3), the read and the
+model's path bench now run with chgtol 1e-15 (read 5.8 to 11.9, model 9.8 to
+14.4), and the march, the sampled read and the clock-held-high runs took 6 to
+33% longer on the timer with the heavier dummy column. The march
+is the largest part: below 1 V it needs chgtol 1e-15 to run through, a
+whole-macro time point evaluates about 4,400 PSP devices, and every looser
+tolerance tried made it stop (design notes). This is listed in ``signoff/pending``.

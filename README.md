@@ -73,36 +73,38 @@ Verdict of the final CI run of 25 December 2026 (a clean clone, bash .ci/run): O
 | `write_trip_point` | pass | schematic | 137.9453 mV (at least 100) at ss_cold vdd=0.75, 3sigma of 30 samples; 10 values from 137.95 to 349.55 |
 | `hold_snm` | pass | configured | 256.6364 mV (at least 70) at fs_hot vdd=0.75, 3sigma of 30 samples; 10 values from 256.64 to 349.04 |
 | `half_select_disturb` | pass | schematic | 6.396 % of VDD (at most 20) at ss_cold sample 18; 150 values from 4.406 to 6.396 |
-| `read_access` | pass | schematic | 14.52 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
+| `read_access` | pass | schematic | 14.38 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
 | `standby_leakage` | fail | schematic | 600.9 nA (at most 512) at ff_hot temp=85 vdd=0.75 |
-| `read_energy` | pass | schematic | 1.083 pJ (at most 1.5) at tt vdd=0.75 |
-| `write_energy` | pass | schematic | 0.8116 pJ (at most 1.5) at tt vdd=0.75 |
-| `model_read_access` | pass | schematic | 10.92 % (at most 15) at sf_cold; 5 values from 7.57 to 10.92 |
+| `read_energy` | pass | schematic | 1.087 pJ (at most 1.5) at tt vdd=0.75 |
+| `write_energy` | pass | schematic | 0.8171 pJ (at most 1.5) at tt vdd=0.75 |
+| `model_read_access` | pass | schematic | 10.66 % (at most 15) at sf_cold; 5 values from 6.942 to 10.66 |
 | `sequencer_bench` | pass | configured | 0 checks (at most 0) at tt |
 | `sequencer_reset` | pass | configured | 0 outputs (at most 0) at tt |
 | `flow_routed` | pass | configured | 0 violations (at most 0) at tt |
-| `flow_setup_slow` | pass | configured | 3.007 ns (at least 0) at tt |
+| `flow_setup_slow` | pass | configured | 3.096 ns (at least 0) at tt |
 | `flow_hold_slow` | pass | configured | 0.296 ns (at least 0) at tt |
-| `flow_setup_fast` | pass | configured | 3.008 ns (at least 0) at tt |
+| `flow_setup_fast` | pass | configured | 3.045 ns (at least 0) at tt |
 | `flow_hold_fast` | pass | configured | 0.125 ns (at least 0) at tt |
 | `clock_held_high` | pass | schematic | 0 bits (at most 0) at fs_hot temp=85; 2 values from 0 to 0 |
-| `phase_nonoverlap` | fail | schematic | 143.3 ps (at least 150) at ff_hot; 5 values from 143.3 to 1488, 1 outside |
-| `sense_margin` | pass | schematic | 1382 ps (at least 100) at ff_hot; 5 values from 1382 to 12420 |
+| `phase_nonoverlap` | pass | schematic | 202.2 ps (at least 150) at ff_hot; 5 values from 202.2 to 1908 |
+| `sense_margin` | pass | schematic | 1398 ps (at least 100) at ff_hot; 5 values from 1398 to 12340 |
 | `sampled_read` | pass | schematic | 0 bits (at most 0) at ss_cold sample 1; 60 values from 0 to 0 |
-| `sense_swing` | pass | schematic | 140.7 mV (at least 90) at sf_cold; 5 values from 140.7 to 261.5 |
-| `powerup_wordlines` | pass | schematic | 181.0264 mV (at most 200) at tt vdd=0.75 |
-| `powerup_bitlines` | pass | schematic | 0.2189013 mV (at most 100) at tt vdd=0.75 |
+| `sampled_write` | pass | schematic | 0 bits (at most 0) at ss_cold sample 1; 60 values from 0 to 0 |
+| `sense_swing` | pass | schematic | 142 mV (at least 90) at sf_cold; 5 values from 142 to 257.2 |
+| `powerup_wordlines` | pass | schematic | 182.7023 mV (at most 200) at tt vdd=0.75 |
+| `powerup_bitlines` | pass | schematic | 0.2189187 mV (at most 100) at tt vdd=0.75 |
 | `powerup_function` | pass | schematic | 0 bits (at most 0) at tt vdd=0.75 |
 | `function_0v6` | stretch, missed | schematic | 4 bits (at most 0) at tt temp=25 vdd=0.6 |
-| `read_access_1v2` | stretch, met | schematic | 2.222 ns (at most 4) at tt vdd=1.2 |
+| `read_access_1v2` | stretch, met | schematic | 2.211 ns (at most 4) at tt vdd=1.2 |
 | `leakage_array` | stretch, met | schematic | 129.3 nA (at most 160) at ff_hot temp=85 vdd=0.75 |
 | `leakage_drivers` | stretch, missed | schematic | 142.8 nA (at most 60) at ff_hot temp=85 vdd=0.75 |
 | `leakage_sense` | stretch, missed | schematic | 20.76 nA (at most 20) at ff_hot temp=85 vdd=0.75 |
 | `leakage_timer` | stretch, missed | schematic | 50.06 nA (at most 30) at ff_hot temp=85 vdd=0.75 |
 | `leakage_sequencer` | stretch, missed | schematic | 258 nA (at most 230) at ff_hot temp=85 vdd=0.75 |
 | `fault seq_sync_unreset` | pass | patched copy | caught by spec:sequencer_reset: 8 outputs (at most 0) at tt |
-| `fault timer_replica_light` | pass | patched copy | caught by spec:sense_swing: 58.07 mV (at least 90) at sf_cold; 5 values from 58.07 to 143.4, 1 outside |
-| `fault model_read_port_third` | fail | patched copy | no item of spec:model_read_access went from pass to fail (error model_read_access: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: read: doAnalyses: TRAN: Timestep too small; time = 3.97025e-07, timestep = 1.25e-21: trouble with node "vref"; see /tmp/ci_g/build/signoff/honbit/faults/model_read_port_third/run/spec/model/ss_cold/command.log); see build/signoff/honbit/faults/model_read_port_third |
+| `fault timer_replica_ports_third` | pass | patched copy | caught by spec:read_access: 16.71 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
+| `fault timer_replica_light` | pass | patched copy | caught by spec:sense_swing: 57.81 mV (at least 90) at sf_cold; 5 values from 57.81 to 145.1, 1 outside |
+| `fault model_read_port_third` | fail | patched copy | no item of spec:model_read_access went from pass to fail; see build/signoff/honbit/faults/model_read_port_third |
 <!-- results end -->
 
 The drawn tile passes DRC, LVS and its read row in `signoff/honbit_tile.toml`
@@ -126,7 +128,7 @@ under `$FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under
 `make sim` builds the cells and the sequencer and runs the checkerboard march
 on the whole macro at the typical corner and 1.2 V, then prints what every read
 returned against what was written. The run takes about 12 minutes of one core
-(723 s of analysis in a run of `signoff sim` on 25 December 2026).
+(725 s of analysis for the same run in the final CI run of 25 December 2026).
 
 The checkout's path must be in lower case, because ngspice lowers the case of
 the paths that it hands to the Icarus tester.
