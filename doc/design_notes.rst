@@ -570,8 +570,8 @@ kept the default chgtol then: with 1e-15 it gave 14.38 ns at ss_cold against
 Looser tolerances in the march
 ------------------------------
 
-The march is the largest part of the CI time (103 of 233 CPU-minutes in the final
-CI run of 25 December 2026). Variants of the march deck were run on the first
+The march is the largest part of the CI time (103 of 233 CPU-minutes in the CI
+run before the sampled write and the heavier dummy column). Variants of the march deck were run on the first
 13 accesses at ss_cold and 0.75 V (the deck of that CI run cut at 16 periods,
 one core each, ``.option acct``):
 
