@@ -692,3 +692,12 @@ transistors.
 ``phase_nonoverlap`` at 168.4 ps at the ff, 1.32 V, -20 C crossing. The stretch
 runs at 0.6 V stopped on ``vref`` at ss_hot, sf_hot and fs_cold and missed by 4
 bits at tt with R and C at either extreme.
+
+Plot target refused its own default
+-----------------------------------
+
+``make plots`` stopped before any simulation: the plot names were an argument
+with a list of choices and a list as its default, which Python 3.11's argparse
+checks against the choices as one value and refuses. The script now takes any
+names and refuses an unknown one itself. The plots were then drawn again on the
+present timer (``make plots``, 25 December 2026, 5.7 minutes of wall time).

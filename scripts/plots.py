@@ -121,10 +121,13 @@ PLOTS = {"hold": hold, "wtp": write_trip, "read": read_wave, "leakage": leakage}
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plots", nargs="*", default=list(PLOTS), choices=list(PLOTS) + [[]])
+    parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)}; all when none is given")
     parser.add_argument("--out", default="build/plots")
     parser.add_argument("--doc", default="doc")
     arguments = parser.parse_args()
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {unknown[0]}")
     for name in arguments.plots or PLOTS:
         PLOTS[name](arguments.out, arguments.doc)
 
