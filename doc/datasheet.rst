@@ -125,7 +125,7 @@ at either extreme, and the run stopped at three other crossings.
 Results
 -------
 
-Every row of the configuration, from the final sign-off run of a clean clone.
+Every row of the configuration, from the sign-off run of a clean clone of commit 8f94a02 (25 December 2026).
 Each result says whether it was measured on the schematic (with the extracted
 bit cell and tile where the bench holds them) or on the layout. Rows that
 stand open are listed with their reasons in ``signoff/pending``.

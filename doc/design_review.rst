@@ -263,8 +263,8 @@ and tile (``signoff/honbit_tile.toml``).
 CPU time of the benches
 -----------------------
 
-Seconds of one core per run in the final CI run of a clean clone on this
-project's 8-thread machine (25 December 2026: 46.5 minutes of wall time, 286
+Seconds of one core per run in the CI run of commit 8f94a02, a clean clone, on
+this project's 8-thread machine (25 December 2026: 46.5 minutes of wall time, 286
 CPU-minutes in all by the shell's count), from the analysis time that ngspice
 reports in each run folder (``scripts/bench_times.py``). The ``wtp``, ``halfsel``
 and ``hold`` decks do not report it, so their seconds a sample come from a

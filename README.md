@@ -63,7 +63,7 @@ reason and best figure, and `doc/datasheet.rst` gives the macro's ports, pin
 timing, operating conditions and plots.
 
 <!-- results begin -->
-Verdict of the final CI run of 25 December 2026 (a clean clone, bash .ci/run): OPEN.
+Verdict of the CI run of commit 8f94a02 on 25 December 2026 (a clean clone, bash .ci/run): OPEN.
 
 | Row | Status | Netlist | Result |
 |---|---|---|---|
@@ -128,7 +128,7 @@ under `$FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under
 `make sim` builds the cells and the sequencer and runs the checkerboard march
 on the whole macro at the typical corner and 1.2 V, then prints what every read
 returned against what was written. The run takes about 12 minutes of one core
-(725 s of analysis for the same run in the final CI run of 25 December 2026).
+(725 s of analysis for the same run in the CI run of commit 8f94a02 on 25 December 2026).
 
 The checkout's path must be in lower case, because ngspice lowers the case of
 the paths that it hands to the Icarus tester.
