@@ -620,6 +620,75 @@ tolerance was kept. Matrix load, which is the PSP evaluation of about 4,300
 devices, is 89% of a run's time; the march holds the whole macro, so its cost
 is not cut further and ``ci_time`` stays open.
 
+Where the march spends its steps
+-------------------------------
+
+The march was cut to its first 10.5 periods (about seven accesses) and run at
+0.75 V with ``.option acct`` (``signoff sim signoff/honbit.toml march``, 25
+December 2026). At tt it took 1465 time points, 269 of them rejected, and 5557
+Newton iterations, 3.8 a point; matrix load was 118 of 134 s. An access costs
+about 145 accepted points. About 40 of them follow the clock's rising edge, the
+end of the access and the falling edge, where a breakpoint cuts the step to a
+tenth of the one before and it then doubles back over eight to ten points.
+
+Variants at ss_cold, counted in Newton iterations because the CPU seconds
+depend on what else runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Iterations
+     - Time points
+     - Result
+   * - as signed off
+     - 5754
+     - 1453
+     - ran through
+   * - itl4 6 or 20
+     - 5754
+     - 1453
+     - identical, so no point fails Newton's limit and the rejections come from
+       the truncation error
+   * - bridge and tester delays 0.1 ps in place of 1 ps
+     - 5754
+     - 1453
+     - identical
+   * - the four MIM capacitors without their 55 mOhm series resistor
+     - 5759
+     - 1456
+     - ran through
+   * - vntol 1e-4
+     - 5558
+     - 1466
+     - ran through
+   * - reltol 2e-3
+     - 4475
+     - 1042
+     - ran through
+   * - xtrtol 12
+     - 5824
+     - 407
+     - stopped
+   * - xmu 0.4
+     - 4312
+     - 291
+     - stopped on ``vref`` at 274 ns
+
+A clock of smooth tanh edges (80 ps from 10 to 90%) in place of the pulse took
+5153 iterations against 5557 at tt and 0.75 V. The only large saving is
+the looser reltol, so the whole march was run with reltol 2e-3 at its six
+corners (``signoff sim signoff/honbit.toml march``, 25 December 2026). It
+stopped at four of them: tt at 1.2 V after 119 ns, and at 0.75 V tt after
+1.07 us, ss_cold after 1.15 us and sf_cold after 710 ns (``vref``). None of
+these variants was kept, because a stop voids a row in CI.
+
+The same deck's CPU seconds moved with the load on the machine: 24.1 ms an
+iteration when it ran alone, 25.1 ms with a few other runs and 30.9 ms with ten
+runs on the eight threads, so the CPU time of a CI run on all eight threads is
+inflated against a run on two cores. ``signoff`` follows the CPU affinity (two samples at a time under
+``taskset -c 6,7``), so a run under ``taskset`` stands for the 2-core machine.
+
 A self-timed read keeps its time with a narrow cell port
 --------------------------------------------------------
 
