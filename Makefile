@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: plots pins rules all cells seq seq-routed benches layout sim test unit signoff pending crossings model-records seq-tb clean
 
-all: cells seq benches layout
+all: cells seq seq-routed benches layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -20,8 +20,7 @@ build/seq/honbit_seq.spice: rtl/honbit_seq.sv scripts/synth_seq.sh scripts/seq_s
 	scripts/synth_seq.sh build/seq
 
 # the sequencer placed and routed by the stock flow, with its clock tree, as a subckt of
-# the kit's cells in the synthesised netlist's form; the benches still run the synthesised
-# one, because the clock tree and the fanout buffer on start slow the read at ss_cold
+# the kit's cells in the synthesised netlist's form; the transistor benches run this one
 seq-routed: build/seq/honbit_seq_routed.spice
 
 # the flow bench of signoff clears build/flow as it starts, so make runs its own copy
@@ -30,7 +29,7 @@ SEQ_FLOW := build/seq/flow
 SEQ_FINAL := $(SEQ_FLOW)/results/ihp-sg13g2/honbit_seq/base/6_final.v
 
 $(SEQ_FINAL): build/seq/honbit_seq.spice flow/run_flow.sh flow/config.mk flow/constraint.sdc \
-  flow/make_tracks.tcl flow/fastroute.tcl flow/report.tcl
+  flow/make_tracks.tcl flow/fastroute.tcl flow/pin_clock.tcl flow/report.tcl
 	flow/run_flow.sh $(SEQ_FLOW)
 
 build/seq/honbit_seq_routed.spice: $(SEQ_FINAL) scripts/seq_spice.sh

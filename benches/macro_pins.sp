@@ -33,4 +33,4 @@ cdout3 dout3 0 10f
 .include spice/honbit_columns.sp
 .include spice/honbit_core.sp
 .include spice/honbit_macro.sp
-.include build/seq/honbit_seq.spice
+.include build/seq/honbit_seq_routed.spice

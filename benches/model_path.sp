@@ -192,7 +192,7 @@ btest xtimer.rbl replica_sink i={0.8u*vdd}*v(window)*max(0, min(1, (v(rel)-{0.9*
 vtest replica_sink 0 0
 
 .include spice/honbit_columns.sp
-.include build/seq/honbit_seq.spice
+.include build/seq/honbit_seq_routed.spice
 
 * edges of the read at edge 4, the replica's trip, and the supply charge of each access
 .save v(vdd) v(rel) v(window) v(xtimer.drwl) i(vtest) v(clk) v(start) v(rwl15) v(wwl15) v(rgnd15) v(saen) v(xtimer.rbl) v(xtimer.sensed) v(done) i(vvdd) i(vvddd)

@@ -42,7 +42,7 @@ cload_wl wl 0 10f
 cload_word word_sel1 0 20f
 cload_wdata wdata0 0 20f
 
-.include build/seq/honbit_seq.spice
+.include build/seq/honbit_seq_routed.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * each search moves one pin's edge in eight halvings of a half period around the

@@ -67,7 +67,7 @@ cdout3 dout3 0 10f
 .include spice/honbit_columns.sp
 .include spice/honbit_core.sp
 .include spice/honbit_macro.sp
-.include build/seq/honbit_seq.spice
+.include build/seq/honbit_seq_routed.spice
 
 * read data just before the edge after the read, and the written cells (xt2c.q12
 * holds bit c of word 2 in row 9) at the end

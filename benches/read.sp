@@ -214,7 +214,7 @@ cdout3 dout3 0 10f
 
 .include spice/honbit_tile4x4.sp
 .include spice/honbit_columns.sp
-.include build/seq/honbit_seq.spice
+.include build/seq/honbit_seq_routed.spice
 
 * checkerboard, but rows 14 and 15 of column 15 hold ones, so the write of 0 to row 15 flips it
 .ic v(q0)={1*vdd} v(qb0)={0*vdd} v(q1)={0*vdd} v(qb1)={1*vdd}

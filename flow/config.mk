@@ -23,6 +23,9 @@ export DONT_BUFFER_PORTS = 1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# access and write registers on the clk pin
+export POST_CTS_TCL = $(HONBIT_ROOT)/flow/pin_clock.tcl
+
 # tracks on the cells' grid
 export MAKE_TRACKS = $(HONBIT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(HONBIT_ROOT)/flow/fastroute.tcl

@@ -24,6 +24,7 @@ module honbit_seq (
   logic [5:0] address;
   logic       write;
   logic       clear_n;
+  logic       select_gate;
 
   // reset release
   // sync[1] rises just after the second edge after rst_n rises and holds the
@@ -41,11 +42,24 @@ module honbit_seq (
   // gate in front of it.
   assign clear_n = sync[1] & ~done;
 
+  (* keep *)
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n)
       start <= 1'b0;
     else
       start <= en;
+
+  // select register
+  // A copy of the access register gates the selects, so that start drives only
+  // the timer's levels and stays within the kit's fanout limit of eight. With
+  // nine loads the flow put a buffer on start, which cost the read at ss_cold
+  // 1 ns. Both copies carry keep, because Yosys merges equal registers.
+  (* keep *)
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n)
+      select_gate <= 1'b0;
+    else
+      select_gate <= en;
 
   // request registers
   // Loaded at every edge, so the edge that takes a request holds its address and
@@ -68,8 +82,8 @@ module honbit_seq (
   // WWL, which move no charge while RGND is high and WL low. NOR gates with their
   // inputs idling high leaked less here, but their series PMOS made a read at
   // ss_cold 4 ns slower.
-  assign row_sel  = start ? 16'd1 << address[5:2] : '0;
-  assign word_sel = start ? 4'd1 << address[1:0] : '0;
+  assign row_sel  = select_gate ? 16'd1 << address[5:2] : '0;
+  assign word_sel = select_gate ? 4'd1 << address[1:0] : '0;
   assign wl       = start & write;
   assign wwl      = start;
   assign rwl      = start & ~write;
