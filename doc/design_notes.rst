@@ -735,7 +735,24 @@ synthesised netlist) and standby rose to 661.4 nA (sequencer 318.5). The sense
 enable came 1.79 ns later: the two buf_4 stages of the clock tree and the
 fanout buffer that the flow puts on ``start``, which drives nine loads against
 the Liberty limit of eight. A clock tree of buf_1 gave 16.83 ns and 633.5 nA.
-The benches keep the synthesised sequencer, and ``sequencer_flow`` stays open.
+
+Two changes brought the read back. A copy of the access register
+(``select_gate``) now gates the row and word selects, so ``start`` drives five
+loads and the flow puts no buffer on it. Both registers carry ``keep``, because
+Yosys merges equal registers. After clock tree synthesis a hook of the flow
+(``flow/pin_clock.tcl``) moves the clock pins of ``start``, the select copy, the
+write register and the two word-address registers from the tree to the ``clk``
+pin. With ``start`` and the write register alone on the pin the read at ss_cold
+took 13.99 ns, but the column WWL at ff_hot then crossed only 115 ps before the
+precharge release, against the 150 ps of ``phase_nonoverlap``, because the
+selects still came through the tree; with the select copy and the word address
+on the pin as well it crossed 225.5 ps before. The row address stays on the
+tree, since a row select that settles late can only lift an RWL, which moves no
+charge while RGND is high. The tree then clocks only the row address, data and
+reset registers, so it is built of buf_1, which leak 37 nA less than the buf_4
+stages in standby at ff_hot and 0.75 V. The flow routes this netlist without a
+violation, with setup slacks of 2.922 and 2.968 ns and hold slacks of 0.296 and
+0.124 ns at the slow and fast corners, and every transistor bench now runs it.
 
 Sampled write
 -------------

@@ -60,7 +60,7 @@ Findings
    * - 6
      - The read budget and bench left out the sequencer.
      - serious
-     - ``read`` runs the synthesised sequencer as transistors and measures from
+     - ``read`` runs the routed sequencer as transistors and measures from
        the ``clk`` edge to ``dout``.
      - ``read.read_ns`` at ss_cold (row ``read_access``)
    * - 7
@@ -136,11 +136,14 @@ Findings
      - The transistor benches use the synthesised sequencer without the routed
        clock tree and port buffers.
      - serious
-     - ``make seq-routed`` writes the sequencer routed by the stock flow, with
-       its clock tree and with the ports left unbuffered, as a subckt of the
-       kit's cells. With it the read at ss_cold took 16.31 ns against 15, so
-       the benches still run the synthesised netlist.
-     - listed in ``signoff/pending`` with the figures of the routed netlist
+     - ``make all`` writes the sequencer routed by the stock flow, with its
+       clock tree and with the ports left unbuffered, as a subckt of the kit's
+       cells, and every transistor bench runs it. A copy of the access register
+       gates the selects, so ``start`` needs no fanout buffer, and the registers
+       that time the access are clocked from the ``clk`` pin ahead of the tree.
+     - ``read.read_ns`` at ss_cold (row ``read_access``), ``access`` at every
+       corner (rows ``function_corners`` and ``phase_nonoverlap``) and
+       ``standby``, all on the routed netlist
    * - 17
      - The first request accepted after reset is not stated from the pin.
      - minor

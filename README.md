@@ -140,12 +140,12 @@ into `doc/`. `make rules` measures the kit's latch-up tie distance and the space
 beside wide metal lines on the drawn cell and tile with a script of the project's
 own, and `make seq-tb` runs the sequencer's testbench around the model.
 
-`make seq-routed` places and routes the sequencer with the stock
-OpenROAD flow in `build/seq/flow`, with the ports left unbuffered, and writes the
-routed netlist with its clock tree as a subckt of the kit's cells
-(`build/seq/honbit_seq_routed.spice`). The transistor benches still run the
-synthesised netlist, because the routed one takes the read at ss_cold to 16.31 ns
-(`signoff/pending`).
+`make all` also places and routes the sequencer with the stock OpenROAD flow in
+`build/seq/flow`, with the ports left unbuffered, and writes the routed netlist
+with its clock tree as a subckt of the kit's cells
+(`build/seq/honbit_seq_routed.spice`), which every transistor bench runs. A hook
+of the flow (`flow/pin_clock.tcl`) clocks the registers that time the access from
+the `clk` pin rather than from the tree.
 
 `make test` builds everything, runs the unit tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. `.ci/run` installs
