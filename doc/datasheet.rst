@@ -85,11 +85,17 @@ Pin timing
 ----------
 
 Setup and hold of the input pins to the rising edge of ``clk``, from the
-``pins`` bench (``make pins``): the synthesised sequencer as transistors, each
+``pins`` bench (``make pins``): the routed sequencer as transistors, each
 pin moved in eight halvings of a half period around the fourth edge after reset
 with the others held, on the schematic, no mismatch. A negative figure means
 that the pin may change after the edge (setup) or before it (hold). Each figure
-is on the safe side of its search by at most a half period over 256.
+is on the safe side of its search by at most a half period over 256. The
+registers that time the access take the clock from the ``clk`` pin, while the
+data and row-address registers are clocked through the sequencer's clock tree,
+so ``din`` must be held after the edge (1055 ps at ss_cold). ``addr[5:2]`` go to
+registers on the tree as well and were not measured; ``addr0`` stands for the
+word address. The table is from ``make pins`` on
+the routed netlist (25 December 2026).
 
 .. include:: pin_timing.rst
 

@@ -746,13 +746,15 @@ pin. With ``start`` and the write register alone on the pin the read at ss_cold
 took 13.99 ns, but the column WWL at ff_hot then crossed only 115 ps before the
 precharge release, against the 150 ps of ``phase_nonoverlap``, because the
 selects still came through the tree; with the select copy and the word address
-on the pin as well it crossed 225.5 ps before. The row address stays on the
+on the pin as well it crossed 224.6 ps before (``access`` at ff_hot). The row address stays on the
 tree, since a row select that settles late can only lift an RWL, which moves no
 charge while RGND is high. The tree then clocks only the row address, data and
 reset registers, so it is built of buf_1, which leak 37 nA less than the buf_4
 stages in standby at ff_hot and 0.75 V. The flow routes this netlist without a
 violation, with setup slacks of 2.922 and 2.968 ns and hold slacks of 0.296 and
 0.124 ns at the slow and fast corners, and every transistor bench now runs it.
+The data registers stay on the tree, so ``din`` now needs 1055 ps of hold after
+the edge at ss_cold (``make pins``), which the datasheet states.
 
 Sampled write
 -------------
