@@ -121,7 +121,7 @@ The corners of the sign-off are tt (1.2 V, 25 C), ss_cold (0.75 V, -20 C),
 ff_hot (1.32 V, 85 C), sf_cold (0.75 V, -20 C) and fs_hot (0.75 V, 85 C), with
 the rows of the specification at 0.75 V where they say so. The crossings of
 the ranges that these leave out were run once outside CI (``make crossings``);
-their results are in ``doc/crossings.rst``. Every row held at every crossing;
+their results are in ``doc/crossings.rst``, from a run with the synthesised sequencer. Every row held at every crossing;
 the column's WWL and the precharge release are 168.4 ps apart at ff, 1.32 V and
 -20 C, the closest case, against the 150 ps that the project holds them to.
 Below 0.75 V the macro is not specified: at 0.6 V and
@@ -131,7 +131,7 @@ at either extreme, and the run stopped at three other crossings.
 Results
 -------
 
-Every row of the configuration, from the sign-off run of a clean clone of commit 8f94a02 (25 December 2026).
+Every row of the configuration, from the sign-off run of a clean clone of commit bf7ba77 (25 December 2026).
 Each result says whether it was measured on the schematic (with the extracted
 bit cell and tile where the bench holds them) or on the layout. Rows that
 stand open are listed with their reasons in ``signoff/pending``.

@@ -392,6 +392,21 @@ aliases wwl and sae are single NOR or NAND gates whose inputs idle at the
 level that stacks their off devices. The sequencer now draws 213.8 nA
 (standby at ff_hot, 0.75 V, 85 C).
 
+Where the drivers' standby current goes
+---------------------------------------
+
+The leakage bench at ff_hot, 0.75 V and 85 C gives 142.8 nA for the row and
+column drivers, write drivers and precharge together, against a budget of 60.
+The drain currents of each device of row 0, column 0 and the timer were printed
+after the settled transient (a copy of the bench with a ``print`` of each
+device's ``ids``, 25 December 2026). Column 0's precharge devices deliver
+4.77 nA into its bitlines, which are held up against the junction and
+subthreshold leakage of 16 cells' ports, so the precharge of 16 columns accounts
+for about 76 nA. The off WL pull-up of a row driver (2.5/0.25 um) leaks
+1.28 nA, and the write drivers' pull-downs sit behind three off devices in
+series. The precharge must stay on in standby, because the
+bitlines gate the pull-down feet of every cell of their column.
+
 Request latches without their reset pin
 ---------------------------------------
 
@@ -754,7 +769,13 @@ stages in standby at ff_hot and 0.75 V. The flow routes this netlist without a
 violation, with setup slacks of 2.922 and 2.968 ns and hold slacks of 0.296 and
 0.124 ns at the slow and fast corners, and every transistor bench now runs it.
 The data registers stay on the tree, so ``din`` now needs 1055 ps of hold after
-the edge at ss_cold (``make pins``), which the datasheet states.
+the edge at ss_cold (``make pins``), which the datasheet states. In the CI run
+of commit bf7ba77 the read at ss_cold took 14.01 ns (14.38 on the synthesised
+netlist) and every row but ``standby_leakage`` was met. Standby rose from 600.9
+to 647.9 nA, of which the sequencer drew 305.0 nA against 258.0: the select copy
+and eleven buf_1, four in the clock tree, five that the flow puts on ``rst_n``
+and ``address[4:2]`` and two for the port aliases ``sae`` and ``wwl``. A tree of
+buf_4 had drawn 342.3 nA in the sequencer and one of buf_2 317.6 nA.
 
 Sampled write
 -------------

@@ -266,15 +266,15 @@ and tile (``signoff/honbit_tile.toml``).
 CPU time of the benches
 -----------------------
 
-Seconds of one core per run in the CI run of commit 8f94a02, a clean clone, on
-this project's 8-thread machine (25 December 2026: 46.5 minutes of wall time, 286
-CPU-minutes in all by the shell's count), from the analysis time that ngspice
-reports in each run folder (``scripts/bench_times.py``). The ``wtp``, ``halfsel``
-and ``hold`` decks do not report it, so their seconds a sample come from a
-separate ``signoff sim`` of 4 samples at sf_cold under ``time``, sign-off
-overhead included, on the circuit of the CI run before (233 CPU-minutes); their
-decks and the blocks they hold did not change since. The drawn tile is extracted
-in every bench that holds it. Each ngspice run uses one thread.
+Seconds of one core per run in the CI run of commit bf7ba77, a clean clone, on
+this project's 8-thread machine (25 December 2026: 45.3 minutes of wall time,
+282.5 CPU-minutes in all by the shell's count), from the analysis time that
+ngspice reports in each run folder (``scripts/bench_times.py``). The ``wtp``,
+``halfsel`` and ``hold`` decks do not report it, so their seconds a sample come
+from a separate ``signoff sim`` of 4 samples at sf_cold under ``time``, sign-off
+overhead included, on an earlier circuit; their decks and the blocks they hold
+did not change since. The drawn tile is extracted in every bench that holds it.
+Each ngspice run uses one thread.
 
 .. list-table::
    :header-rows: 1
@@ -286,43 +286,43 @@ in every bench that holds it. Each ngspice run uses one thread.
      - Budget per run
    * - ``march``
      - 6 (tt at 1.2 V; every corner at 0.75 V)
-     - 725 to 1243, mean 1096
-     - 109.6
+     - 759 to 1224, mean 1071
+     - 107.1
      - 600
    * - ``access``
      - 6 (every corner; tt at 0.6 V)
-     - 221 to 314, mean 282
-     - 28.2
+     - 228 to 362, mean 323
+     - 32.3
      - 240
-   * - ``sampled_read``
-     - 60 (30 samples at ss_cold and sf_cold)
-     - 19 to 32, mean 23
-     - 22.8
-     - 20
    * - ``halfsel``
      - 150 (30 samples at every corner)
      - 8.1 (4 samples at sf_cold)
      - 20.2
      - 8
-   * - ``sampled_write``
+   * - ``sampled_read``
      - 60 (30 samples at ss_cold and sf_cold)
-     - 13 to 22, mean 15
-     - 15.3
-     -
+     - 15 to 22, mean 19
+     - 18.5
+     - 20
    * - ``model``
      - 5 (every corner)
-     - 161 to 191, mean 173
-     - 14.4
+     - 156 to 192, mean 176
+     - 14.6
      -
    * - ``clkhigh``
      - 2 (fs_hot and sf_cold at 85 C)
-     - 416 and 429
-     - 14.1
+     - 378 and 386
+     - 12.7
      - 240
+   * - ``sampled_write``
+     - 60 (30 samples at ss_cold and sf_cold)
+     - 10 to 15, mean 13
+     - 12.6
+     -
    * - ``read``
      - 7
-     - 89 to 115, mean 102
-     - 11.9
+     - 93 to 115, mean 104
+     - 12.1
      - 120
    * - ``wtp``
      - 150 (30 samples at every corner)
@@ -331,8 +331,8 @@ in every bench that holds it. Each ngspice run uses one thread.
      - 12
    * - ``powerup``
      - 1 (tt, 0.75 V)
-     - 233
-     - 3.9
+     - 251
+     - 4.2
      -
    * - ``hold``
      - 150 (30 samples at every corner)
@@ -341,23 +341,27 @@ in every bench that holds it. Each ngspice run uses one thread.
      - 1
    * - ``standby``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 39
+     - 43
      - 0.7
      - 180
    * - ``leakage``
      - 1 (ff_hot, 0.75 V, 85 C)
-     - 21
-     - 0.4
+     - 16
+     - 0.3
      -
 
-The benches above come to about 254 CPU-minutes; the planted faults, the flow,
-the logic benches, the extractions and the build take the remaining 32, by
-difference. The whole CI is over its 180 CPU-minutes, and on a 2-core machine
-its 286 CPU-minutes would take at least 143 minutes against the 120 allowed.
-Against the CI run before, the sampled write is new (15.3), the read and the
-model's path bench now run with chgtol 1e-15 (read 5.8 to 11.9, model 9.8 to
-14.4), and the march, the sampled read and the clock-held-high runs took 6 to
-33% longer on the timer with the heavier dummy column. The march
-is the largest part: below 1 V it needs chgtol 1e-15 to run through, a
-whole-macro time point evaluates about 4,400 PSP devices, and every looser
-tolerance tried made it stop (design notes). This is listed in ``signoff/pending``.
+The benches above come to about 248 CPU-minutes; the planted faults, the flow,
+the logic benches, the extractions and the build take the remaining 34, by
+difference. Two of the seven ``read`` runs repeat the conditions of two others
+with identical figures (ss_cold beside ``read_access``'s ss_cold at 0.75 V and
+-20 C, tt beside ``read_access_1v2``'s tt at 1.2 V), about 3.4 CPU-minutes that
+the sign-off schedules. The whole CI is over its 180 CPU-minutes. Run under
+``taskset -c 0,1``, which ``signoff`` follows with two runs at a time, the same
+circuit (commit 021f8c0) took 5 to 11% fewer CPU seconds a run (``march`` 692.7 s
+at tt and 1.2 V and 1007.8 s at tt and 0.75 V, ``access`` 301.2 to 345.8 s);
+that run was stopped after 36 minutes to leave time for this one. At that rate
+the whole CI needs about 130 minutes on a 2-core machine against the 120
+allowed. The march is the largest part: below 1 V it needs chgtol 1e-15 to run
+through, a whole-macro time point evaluates about 4,400 PSP devices, and every
+looser tolerance tried made it stop (design notes). This is listed in
+``signoff/pending``.

@@ -63,7 +63,7 @@ reason and best figure, and `doc/datasheet.rst` gives the macro's ports, pin
 timing, operating conditions and plots.
 
 <!-- results begin -->
-Verdict of the CI run of commit 8f94a02 on 25 December 2026 (a clean clone, bash .ci/run): OPEN.
+Verdict of the CI run of commit bf7ba77 on 25 December 2026 (a clean clone, bash .ci/run): OPEN.
 
 | Row | Status | Netlist | Result |
 |---|---|---|---|
@@ -73,37 +73,37 @@ Verdict of the CI run of commit 8f94a02 on 25 December 2026 (a clean clone, bash
 | `write_trip_point` | pass | schematic | 137.9453 mV (at least 100) at ss_cold vdd=0.75, 3sigma of 30 samples; 10 values from 137.95 to 349.55 |
 | `hold_snm` | pass | configured | 256.6364 mV (at least 70) at fs_hot vdd=0.75, 3sigma of 30 samples; 10 values from 256.64 to 349.04 |
 | `half_select_disturb` | pass | schematic | 6.396 % of VDD (at most 20) at ss_cold sample 18; 150 values from 4.406 to 6.396 |
-| `read_access` | pass | schematic | 14.38 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
-| `standby_leakage` | fail | schematic | 600.9 nA (at most 512) at ff_hot temp=85 vdd=0.75 |
+| `read_access` | pass | schematic | 14.01 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
+| `standby_leakage` | fail | schematic | 647.9 nA (at most 512) at ff_hot temp=85 vdd=0.75 |
 | `read_energy` | pass | schematic | 1.087 pJ (at most 1.5) at tt vdd=0.75 |
 | `write_energy` | pass | schematic | 0.8171 pJ (at most 1.5) at tt vdd=0.75 |
-| `model_read_access` | pass | schematic | 10.66 % (at most 15) at sf_cold; 5 values from 6.942 to 10.66 |
+| `model_read_access` | pass | schematic | 10.74 % (at most 15) at sf_cold; 5 values from 6.913 to 10.74 |
 | `sequencer_bench` | pass | configured | 0 checks (at most 0) at tt |
 | `sequencer_reset` | pass | configured | 0 outputs (at most 0) at tt |
 | `flow_routed` | pass | configured | 0 violations (at most 0) at tt |
-| `flow_setup_slow` | pass | configured | 3.096 ns (at least 0) at tt |
+| `flow_setup_slow` | pass | configured | 2.922 ns (at least 0) at tt |
 | `flow_hold_slow` | pass | configured | 0.296 ns (at least 0) at tt |
-| `flow_setup_fast` | pass | configured | 3.045 ns (at least 0) at tt |
-| `flow_hold_fast` | pass | configured | 0.125 ns (at least 0) at tt |
+| `flow_setup_fast` | pass | configured | 2.968 ns (at least 0) at tt |
+| `flow_hold_fast` | pass | configured | 0.124 ns (at least 0) at tt |
 | `clock_held_high` | pass | schematic | 0 bits (at most 0) at fs_hot temp=85; 2 values from 0 to 0 |
-| `phase_nonoverlap` | pass | schematic | 202.2 ps (at least 150) at ff_hot; 5 values from 202.2 to 1908 |
-| `sense_margin` | pass | schematic | 1398 ps (at least 100) at ff_hot; 5 values from 1398 to 12340 |
+| `phase_nonoverlap` | pass | schematic | 224.6 ps (at least 150) at ff_hot; 5 values from 224.6 to 1915 |
+| `sense_margin` | pass | schematic | 1398 ps (at least 100) at ff_hot; 5 values from 1398 to 12350 |
 | `sampled_read` | pass | schematic | 0 bits (at most 0) at ss_cold sample 1; 60 values from 0 to 0 |
 | `sampled_write` | pass | schematic | 0 bits (at most 0) at ss_cold sample 1; 60 values from 0 to 0 |
-| `sense_swing` | pass | schematic | 142 mV (at least 90) at sf_cold; 5 values from 142 to 257.2 |
-| `powerup_wordlines` | pass | schematic | 182.7023 mV (at most 200) at tt vdd=0.75 |
-| `powerup_bitlines` | pass | schematic | 0.2189187 mV (at most 100) at tt vdd=0.75 |
+| `sense_swing` | pass | schematic | 141.7 mV (at least 90) at sf_cold; 5 values from 141.7 to 257.2 |
+| `powerup_wordlines` | pass | schematic | 183.9137 mV (at most 200) at tt vdd=0.75 |
+| `powerup_bitlines` | pass | schematic | 0.2178864 mV (at most 100) at tt vdd=0.75 |
 | `powerup_function` | pass | schematic | 0 bits (at most 0) at tt vdd=0.75 |
 | `function_0v6` | stretch, missed | schematic | 4 bits (at most 0) at tt temp=25 vdd=0.6 |
-| `read_access_1v2` | stretch, met | schematic | 2.211 ns (at most 4) at tt vdd=1.2 |
+| `read_access_1v2` | stretch, met | schematic | 2.151 ns (at most 4) at tt vdd=1.2 |
 | `leakage_array` | stretch, met | schematic | 129.3 nA (at most 160) at ff_hot temp=85 vdd=0.75 |
 | `leakage_drivers` | stretch, missed | schematic | 142.8 nA (at most 60) at ff_hot temp=85 vdd=0.75 |
 | `leakage_sense` | stretch, missed | schematic | 20.76 nA (at most 20) at ff_hot temp=85 vdd=0.75 |
 | `leakage_timer` | stretch, missed | schematic | 50.06 nA (at most 30) at ff_hot temp=85 vdd=0.75 |
-| `leakage_sequencer` | stretch, missed | schematic | 258 nA (at most 230) at ff_hot temp=85 vdd=0.75 |
+| `leakage_sequencer` | stretch, missed | schematic | 305 nA (at most 230) at ff_hot temp=85 vdd=0.75 |
 | `fault seq_sync_unreset` | pass | patched copy | caught by spec:sequencer_reset: 8 outputs (at most 0) at tt |
-| `fault timer_replica_ports_third` | pass | patched copy | caught by spec:read_access: 16.71 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
-| `fault timer_replica_light` | pass | patched copy | caught by spec:sense_swing: 57.81 mV (at least 90) at sf_cold; 5 values from 57.81 to 145.1, 1 outside |
+| `fault timer_replica_ports_third` | pass | patched copy | caught by spec:read_access: 16.36 ns (at most 15) at ss_cold temp=-20 vdd=0.75 |
+| `fault timer_replica_light` | pass | patched copy | caught by spec:sense_swing: 57.52 mV (at least 90) at sf_cold; 5 values from 57.52 to 146.5, 1 outside |
 | `fault model_read_port_third` | fail | patched copy | no item of spec:model_read_access went from pass to fail; see build/signoff/honbit/faults/model_read_port_third |
 <!-- results end -->
 
@@ -127,8 +127,8 @@ under `$FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under
 
 `make sim` builds the cells and the sequencer and runs the checkerboard march
 on the whole macro at the typical corner and 1.2 V, then prints what every read
-returned against what was written. The run takes about 12 minutes of one core
-(725 s of analysis for the same run in the CI run of commit 8f94a02 on 25 December 2026).
+returned against what was written. The run takes about 13 minutes of one core
+(759 s of analysis for the same run in the CI run of commit bf7ba77 on 25 December 2026).
 
 The checkout's path must be in lower case, because ngspice lowers the case of
 the paths that it hands to the Icarus tester.
