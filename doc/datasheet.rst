@@ -163,7 +163,8 @@ Plots
 
 Each plot is drawn by the make target beside it, from single ``signoff sim``
 runs on the schematic with the extracted cell or tile and no mismatch, or from
-the model where the table says so.
+the model where the table says so. ``make plots`` last drew them on 25 December
+2026, with the routed sequencer in the read and standby benches.
 
 .. list-table::
    :header-rows: 1
