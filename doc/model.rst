@@ -187,11 +187,11 @@ writes ``model_params.txt``, plays the read bench's access list
 the read bench itself and prints ``read_error_pct``, the difference of the
 slowest read access from the transistors' ``read_ns`` as a share of the latter.
 Any failed simulation or missing measure ends the bench with an error. One run
-takes about 120 CPU seconds at tt and ff_hot and 135 at ss_cold, of which the
-read bench is about half and the offset run a quarter. The table below comes
+took 156 to 192 CPU seconds of analysis in the CI run of commit bf7ba77, of
+which the read bench is over half and the offset run about a seventh. The table below comes
 from the last ``make model-records`` (25 December 2026, on the present read path
 with the timer's dummy drivers, the shared replica ``RGND`` and the heavier dummy
-WWL column); the model is 6.9 to 10.7% faster than the transistors at every
+WWL column, and with the routed sequencer); the model is 6.9 to 10.7% faster than the transistors at every
 corner, within the 15% limit and outside the 5% aim. In the read bench at
 ss_cold, before the dummy column was made heavier, the replica bitline took
 3.37 ns to reach the detector's trip against 2.13 ns from ``C_replica`` times its
@@ -208,25 +208,25 @@ the dummy drivers, gave 1.5 to 4.1% with the model slower.
      - Transistors (ns)
      - ``read_error_pct``
    * - tt, 1.2 V
-     - 2.053
-     - 2.211
-     - 7.16
+     - 1.995
+     - 2.151
+     - 7.26
    * - ss_cold, 0.75 V
-     - 13.055
-     - 14.380
-     - 9.19
+     - 12.656
+     - 14.010
+     - 9.69
    * - ff_hot, 1.32 V
-     - 1.541
-     - 1.656
-     - 6.94
+     - 1.504
+     - 1.616
+     - 6.91
    * - sf_cold, 0.75 V
-     - 8.514
-     - 9.530
-     - 10.66
+     - 8.313
+     - 9.314
+     - 10.74
    * - fs_hot, 0.75 V
-     - 6.793
-     - 7.419
-     - 8.43
+     - 6.604
+     - 7.208
+     - 8.38
 
 The planted fault ``tests/faults/model_read_port_third.patch`` draws and
 netlists the read port at a third of its width. The cell's trip current falls
@@ -276,8 +276,9 @@ ff_hot's own 1.32 V, at tt over the supply (25 C) and at tt over the
 temperature (1.2 V), then runs March C- over all 64 words on the model with each
 point's parameters, and writes ``doc/model_records.txt`` and
 ``doc/model_records.png``. It also copies the parameters of tt at 1.2 V and
-25 C to ``tests/cases/model_tt.params``. The last run took about 26 minutes of
-wall time on 2 cores, beside other runs. The table gives the march's wrong bits, the model's slowest read,
+25 C to ``tests/cases/model_tt.params``. The last run took 13 minutes of wall
+time and 38 CPU-minutes with five runs at a time
+(``python3 scripts/model_records.py -j 5``). The table gives the march's wrong bits, the model's slowest read,
 the read bench's ``read_ns`` and their difference, and the model's energies per
 4-bit access and standby leakage.
 
@@ -298,122 +299,122 @@ the read bench's ``read_ns`` and their difference, and the model's energies per
      - 0.75
      - 25
      - 0
-     - 7.485
-     - 8.277
-     - 9.56
-     - 1.002
-     - 0.717
-     - 42.97
+     - 7.305
+     - 8.047
+     - 9.22
+     - 1.004
+     - 0.718
+     - 35.25
    * - ss_cold
      - 0.75
      - -20
      - 0
-     - 13.055
-     - 14.380
-     - 9.19
-     - 0.991
-     - 0.711
-     - 24.00
+     - 12.656
+     - 14.010
+     - 9.69
+     - 0.994
+     - 0.709
+     - 14.79
    * - ff_hot
      - 0.75
      - 85
      - 0
-     - 4.816
-     - 5.252
-     - 8.29
-     - 1.040
+     - 4.686
+     - 5.114
+     - 8.37
+     - 1.041
      - 0.742
-     - 675.74
+     - 720.61
    * - sf_cold
      - 0.75
      - -20
      - 0
-     - 8.514
-     - 9.530
-     - 10.66
+     - 8.313
+     - 9.314
+     - 10.74
      - 1.002
-     - 0.713
-     - 22.06
+     - 0.712
+     - 32.02
    * - fs_hot
      - 0.75
      - 85
      - 0
-     - 6.793
-     - 7.419
-     - 8.43
+     - 6.604
+     - 7.208
+     - 8.38
      - 1.013
      - 0.727
-     - 178.41
+     - 187.43
    * - ff_hot
      - 1.32
      - 85
      - 0
-     - 1.541
-     - 1.656
-     - 6.94
-     - 3.389
-     - 2.478
-     - 1254.81
+     - 1.504
+     - 1.616
+     - 6.91
+     - 3.391
+     - 2.475
+     - 1334.13
    * - tt
      - 0.90
      - 25
      - 0
-     - 4.089
-     - 4.482
-     - 8.78
-     - 1.475
-     - 1.055
-     - 28.29
+     - 3.950
+     - 4.361
+     - 9.43
+     - 1.472
+     - 1.063
+     - 38.87
    * - tt
      - 1.05
      - 25
      - 0
-     - 2.734
-     - 2.967
-     - 7.86
-     - 2.020
-     - 1.454
-     - 44.32
+     - 2.654
+     - 2.886
+     - 8.04
+     - 2.021
+     - 1.455
+     - 189.87
    * - tt
      - 1.20
      - 25
      - 0
-     - 2.053
-     - 2.211
-     - 7.16
-     - 2.667
-     - 1.937
-     - 194.33
+     - 1.995
+     - 2.151
+     - 7.26
+     - 2.664
+     - 1.940
+     - 115.53
    * - tt
      - 1.32
      - 25
      - 0
-     - 1.713
-     - 1.843
-     - 7.04
-     - 3.265
-     - 2.376
-     - 145.61
+     - 1.664
+     - 1.793
+     - 7.20
+     - 3.264
+     - 2.378
+     - 150.45
    * - tt
      - 1.20
      - -20
      - 0
-     - 1.992
-     - 2.144
-     - 7.09
-     - 2.653
-     - 1.924
-     - 136.67
+     - 1.928
+     - 2.085
+     - 7.55
+     - 2.656
+     - 1.925
+     - 174.53
    * - tt
      - 1.20
      - 85
      - 0
-     - 2.137
-     - 2.300
-     - 7.10
+     - 2.079
+     - 2.240
+     - 7.20
      - 2.703
-     - 1.966
-     - 380.88
+     - 1.967
+     - 354.39
 
 .. image:: model_records.png
 
