@@ -636,7 +636,7 @@ devices, is 89% of a run's time; the march holds the whole macro, so its cost
 is not cut further and ``ci_time`` stays open.
 
 Where the march spends its steps
--------------------------------
+--------------------------------
 
 The march was cut to its first 10.5 periods (about seven accesses) and run at
 0.75 V with ``.option acct`` (``signoff sim signoff/honbit.toml march``, 25
