@@ -761,7 +761,7 @@ pin. With ``start`` and the write register alone on the pin the read at ss_cold
 took 13.99 ns, but the column WWL at ff_hot then crossed only 115 ps before the
 precharge release, against the 150 ps of ``phase_nonoverlap``, because the
 selects still came through the tree; with the select copy and the word address
-on the pin as well it crossed 224.6 ps before (``access`` at ff_hot). The row address stays on the
+on the pin as well it crossed 224.6 ps before. The row address stays on the
 tree, since a row select that settles late can only lift an RWL, which moves no
 charge while RGND is high. The tree then clocks only the row address, data and
 reset registers, so it is built of buf_1, which leak 37 nA less than the buf_4
@@ -775,7 +775,11 @@ netlist) and every row but ``standby_leakage`` was met. Standby rose from 600.9
 to 647.9 nA, of which the sequencer drew 305.0 nA against 258.0: the select copy
 and eleven buf_1, four in the clock tree, five that the flow puts on ``rst_n``
 and ``address[4:2]`` and two for the port aliases ``sae`` and ``wwl``. A tree of
-buf_4 had drawn 342.3 nA in the sequencer and one of buf_2 317.6 nA.
+buf_4 had drawn 342.3 nA in the sequencer and one of buf_2 317.6 nA. The
+figures of the variants (13.99 ns, 115 ps, 37 nA, 342.3 and 317.6 nA) come from
+single ``signoff sim`` runs of ``read`` at ss_cold, ``access`` and ``standby`` at
+ff_hot on the schematic with each flow variant (25 December 2026); 224.6 ps and
+the flow's slacks are those of the CI run of commit bf7ba77.
 
 Sampled write
 -------------
