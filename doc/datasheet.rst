@@ -47,7 +47,11 @@ Ports
      - write data
    * - ``dout[3:0]``
      - output
-     - read data, held by the sense amplifiers' SR latches until the next read
+     - read data, held by the sense amplifiers' SR latches until the next read;
+       driven directly by the sense amplifier's output stage, whose completion
+       waits for ``dout``. The read access figures hold for 10 fF on each
+       ``dout``, the load of every bench; a heavier load lengthens the read
+       access, which has under 1 ns to spare at ss_cold
    * - ``vref``
      - input
      - sense reference, 0.8 of VDD in every bench; the macro holds a
@@ -92,10 +96,11 @@ that the pin may change after the edge (setup) or before it (hold). Each figure
 is on the safe side of its search by at most a half period over 256. The
 registers that time the access take the clock from the ``clk`` pin, while the
 data and row-address registers are clocked through the sequencer's clock tree,
-so ``din`` must be held after the edge (1055 ps at ss_cold). ``addr[5:2]`` go to
-registers on the tree as well and were not measured; ``addr0`` stands for the
-word address. The table is from ``make pins`` on
-the routed netlist (25 December 2026).
+so ``din`` must be held after the edge (1055 ps at ss_cold). The row address
+``addr[5:2]`` goes to registers on the tree as well and must be held after the
+edge as long as ``din``. The ``addr0`` columns stand for the word address
+``addr[1:0]`` only, whose registers take the clock from the pin. The table is
+from ``make pins`` on the routed netlist (25 December 2026).
 
 .. include:: pin_timing.rst
 
@@ -114,8 +119,11 @@ Operating conditions
    * - ``vref``
      - 0.8 of ``vdd``, from a source of at most 1 kOhm
    * - clock period
-     - at least 40 ns at 0.75 V and 8 ns above 1 V, the periods that the
-       pattern benches run at every corner
+     - at least 40 ns at any supply from 0.75 to 1.32 V, the period that the
+       pattern benches run at 0.75 V at every corner; 8 ns only at tt, 1.2 V
+       and at ff_hot, 1.32 V, where the pattern benches run it. An 8 ns period
+       fails at ss, -20 C and 1.05 V: the access has not ended at the next
+       edge, whose request is then not taken
 
 The corners of the sign-off are tt (1.2 V, 25 C), ss_cold (0.75 V, -20 C),
 ff_hot (1.32 V, 85 C), sf_cold (0.75 V, -20 C) and fs_hot (0.75 V, 85 C), with
