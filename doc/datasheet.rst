@@ -51,7 +51,8 @@ Ports
        driven directly by the sense amplifier's output stage, whose completion
        waits for ``dout``. The read access figures hold for 10 fF on each
        ``dout``, the load of every bench; a heavier load lengthens the read
-       access, which has under 1 ns to spare at ss_cold
+       access, which has under 1 ns to spare at ss_cold (14.01 against 15 ns
+       in the CI run of commit bf7ba77)
    * - ``vref``
      - input
      - sense reference, 0.8 of VDD in every bench; the macro holds a
@@ -122,8 +123,9 @@ Operating conditions
      - at least 40 ns at any supply from 0.75 to 1.32 V, the period that the
        pattern benches run at 0.75 V at every corner; 8 ns only at tt, 1.2 V
        and at ff_hot, 1.32 V, where the pattern benches run it. An 8 ns period
-       fails at ss, -20 C and 1.05 V: the access has not ended at the next
-       edge, whose request is then not taken
+       fails at ss, -20 C and 1.05 V (a run of the whole macro outside CI):
+       the access has not ended at the next edge, whose request is then not
+       taken
 
 The corners of the sign-off are tt (1.2 V, 25 C), ss_cold (0.75 V, -20 C),
 ff_hot (1.32 V, 85 C), sf_cold (0.75 V, -20 C) and fs_hot (0.75 V, 85 C), with
