@@ -48,11 +48,12 @@ Ports
    * - ``dout[3:0]``
      - output
      - read data, held by the sense amplifiers' SR latches until the next read;
-       driven directly by the sense amplifier's output stage, whose completion
-       waits for ``dout``. The read access figures hold for 10 fF on each
-       ``dout``, the load of every bench; a heavier load lengthens the read
-       access, which has under 1 ns to spare at ss_cold (14.01 against 15 ns
-       in the CI run of commit bf7ba77)
+       driven directly by the sense amplifier's output stage, and the sense
+       amplifier signals its end only once ``dout`` has switched. The read
+       access figures hold for 10 fF on each ``dout``, the load of every bench;
+       a heavier load lengthens the read access, which has under 1 ns to spare
+       at ss_cold (14.01 against 15 ns on the schematic with the extracted
+       tile, CI run of commit bf7ba77)
    * - ``vref``
      - input
      - sense reference, 0.8 of VDD in every bench; the macro holds a
@@ -123,7 +124,8 @@ Operating conditions
      - at least 40 ns at any supply from 0.75 to 1.32 V, the period that the
        pattern benches run at 0.75 V at every corner; 8 ns only at tt, 1.2 V
        and at ff_hot, 1.32 V, where the pattern benches run it. An 8 ns period
-       fails at ss, -20 C and 1.05 V (a run of the whole macro outside CI):
+       fails at ss, -20 C and 1.05 V (a run of the whole macro outside CI,
+       on the schematic with the extracted tiles and the routed sequencer):
        the access has not ended at the next edge, whose request is then not
        taken
 
